@@ -1,5 +1,11 @@
-IVERILOG ?= iverilog
+# SEQUENCER IMAGE FOR D_COSIM
+# The chain deck loads this Icarus image through ngspice's d_cosim model.
 
-build/sequencer.vvp: rtl/sequencer.sv
-	@mkdir -p build
-	$(IVERILOG) -g2012 -Wall -o $@ $<
+SEQUENCER_VVP := build/sequencer.vvp
+
+.PHONY: sequencer
+sequencer: $(SEQUENCER_VVP)
+
+$(SEQUENCER_VVP): rtl/sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s sequencer -o $@ $<

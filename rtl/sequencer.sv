@@ -1,5 +1,5 @@
 // Wake-up sequencer of the cuechop channel.
-`timescale 1ns / 1ps
+`timescale 1ns/1ps
 
 module sequencer #(
     parameter int RESET_CYCLES = 8,
@@ -7,8 +7,8 @@ module sequencer #(
 ) (
     input  logic clk,
     input  logic rst_n,
-    input  logic enable,          // asynchronous
-    input  logic range_request,   // asynchronous, 1 for the high range
+    input  logic enable,
+    input  logic range_request,
     output logic en,
     output logic lpf_rst,
     output logic range,
@@ -17,54 +17,59 @@ module sequencer #(
 
     localparam int COUNT_BITS = $clog2(READY_CYCLES + 1);
 
-    logic                  clear_n;
-    logic [1:0]            enable_sync;
-    logic [1:0]            range_sync;
+    // A low enable clears every flop at once, so the channel powers down even
+    // with the clock stopped. Its release is taken through two flops.
+    wire clear_n = rst_n & enable;
+
+    logic                  enable_meta, awake;
+    logic                  request_meta, request_sync;
     logic [COUNT_BITS-1:0] count;
     logic                  ready_reg;
-    logic                  range_moving;
-
-    // A low enable clears at once, so the channel powers down with no clock.
-    assign clear_n = rst_n & enable;
 
     // SYNCHRONIZERS
-    always_ff @(posedge clk or negedge clear_n)
-        if (!clear_n) enable_sync <= 2'b00;
-        else          enable_sync <= {enable_sync[0], 1'b1};
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) range_sync <= 2'b11;
-        else        range_sync <= {range_sync[0], range_request};
-
-    // Ready falls one clock before range moves, so the gate below never glitches.
-    assign range_moving = (range_sync[0] != range) || (range_sync[1] != range);
-
-    // RANGE
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) range <= 1'b1;
-        else        range <= range_sync[1];
-
-    // WAKE-UP COUNT
-    always_ff @(posedge clk or negedge clear_n)
+    always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
+            enable_meta  <= 1'b0;
+            awake        <= 1'b0;
+            request_meta <= 1'b0;
+            request_sync <= 1'b0;
+        end else begin
+            enable_meta  <= 1'b1;
+            awake        <= enable_meta;
+            request_meta <= range_request;
+            request_sync <= request_meta;
+        end
+    end
+
+    // RANGE AND COUNT
+    // A range change first drops ready_reg and moves range one edge later, so
+    // the gate on ready below never sees the new range with the old ready_reg.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            range     <= 1'b0;
             count     <= '0;
-            en        <= 1'b0;
             lpf_rst   <= 1'b1;
             ready_reg <= 1'b0;
-        end else if (enable_sync[1]) begin
-            en <= 1'b1;
-            if (range_sync[1] != range) begin
-                count     <= '0;
-                lpf_rst   <= 1'b1;
+        end else if (request_sync != range) begin
+            if (ready_reg) begin
                 ready_reg <= 1'b0;
             end else begin
-                if (count < COUNT_BITS'(READY_CYCLES)) count <= count + 1'b1;
-                lpf_rst   <= (count < COUNT_BITS'(RESET_CYCLES - 1));
-                ready_reg <= !range_moving && (count >= COUNT_BITS'(READY_CYCLES - 1));
+                range   <= request_sync;
+                count   <= '0;
+                lpf_rst <= 1'b1;
             end
+        end else if (awake) begin
+            if (count != COUNT_BITS'(READY_CYCLES))
+                count <= count + 1'b1;
+            lpf_rst   <= count + 1 < RESET_CYCLES;
+            ready_reg <= count + 1 >= READY_CYCLES;
         end
+    end
 
-    // A new range request drops ready at once, before it reaches the synchronizer.
+    // OUTPUTS
+    // ready also falls at once while range_request differs from range, so a
+    // read right after a range request never sees the old ready.
+    assign en    = awake;
     assign ready = ready_reg & (range_request == range);
 
 endmodule
