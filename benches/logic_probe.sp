@@ -15,7 +15,7 @@ vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src vss vss vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CHIP REQUESTS
-venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 358u {vddd} 358.001u 0)
+venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 364u {vddd} 364.001u 0)
 vrequest range_request 0 pwl(0 0 344u 0 344.001u {vddd})
 
 * SEQUENCER
@@ -52,7 +52,7 @@ cload_ph2b ph2b vss 30f
 
 .control
 save enable range_request range en lpf_rst ready ph1 ph2 ph1b ph2b modp modn
-tran 5n 362u
+tran 5n 368u
 meas tran t_enable when v(enable)=half rise=1
 meas tran t_en when v(en)=half rise=1
 meas tran t_lpf when v(lpf_rst)=half fall=1
@@ -67,7 +67,7 @@ meas tran t_ph2_rise when v(ph2)=half rise=10
 meas tran t_ph2_fall when v(ph2)=half fall=10
 meas tran t_ph1_rise when v(ph1)=half rise=11
 meas tran ph1_before max v(ph1) from=0 to=9u
-meas tran ph2_after max v(ph2) from=359u to=362u
+meas tran ph2_after max v(ph2) from=365u to=368u
 meas tran vmod_on avg v(modp) from=200u to=300u
 let en_us = (t_en - t_enable)*1e6
 let lpf_rst_us = (t_lpf - t_enable)*1e6

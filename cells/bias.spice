@@ -32,7 +32,7 @@ xpdna na enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * COMMON-MODE DIVIDER
 * 6 of 23 equal units give 0.261 vdda. The bottom string pulls vcm to vss
 * while the switch is open.
-xvcmsw vtop enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kOhm, 0.2% of the string
+xvcmsw vtop enb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 kOhm, well below the 590 kOhm string
 xrtop1 vtop dtop1 vss sky130_fd_pr__res_high_po_0p35 l=22.5
 xrtop2 dtop1 dtop2 vss sky130_fd_pr__res_high_po_0p35 l=22.5
 xrtop3 dtop2 dtop3 vss sky130_fd_pr__res_high_po_0p35 l=22.5

@@ -61,8 +61,8 @@ module sequencer #(
         end else if (awake) begin
             if (count != COUNT_BITS'(READY_CYCLES))
                 count <= count + 1'b1;
-            lpf_rst   <= count + 1 < RESET_CYCLES;
-            ready_reg <= count + 1 >= READY_CYCLES;
+            lpf_rst   <= int'(count) + 1 < RESET_CYCLES;
+            ready_reg <= int'(count) + 1 >= READY_CYCLES;
         end
     end
 
