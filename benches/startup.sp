@@ -15,9 +15,11 @@ xloada 0 vbpa vloada vloada sky130_fd_pr__pfet_01v8 w=8 l=2 m=80 ad=2.32 as=2.32
 cwire_vbpa vbpa 0 20f
 cvcmloada vcma 0 2p
 
-* probe mirror, 4 uA at tt
+* Probe mirror with its drain held at vbp, so that it copies the core current
+* exactly.
 xprobea proba vbpa vloada vloada sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vproba proba 0 dc 0
+vproba proba drainmirrora dc 0
+edraina drainmirrora 0 vbpa 0 1
 
 * SLOW SUPPLY RAMP, EN TIED HIGH
 vsupb vddb 0 pwl(0 0 5u 0 105u {vdd})
@@ -27,7 +29,8 @@ xloadb 0 vbpb vloadb vloadb sky130_fd_pr__pfet_01v8 w=8 l=2 m=80 ad=2.32 as=2.32
 cwire_vbpb vbpb 0 20f
 cvcmloadb vcmb 0 2p
 xprobeb probb vbpb vloadb vloadb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vprobb probb 0 dc 0
+vprobb probb drainmirrorb dc 0
+edrainb drainmirrorb 0 vbpb 0 1
 
 .control
 save v(vdda) i(vproba) i(vprobb) i(vsupa) v(vbpa) v(vcma) v(vbpb)
@@ -61,10 +64,10 @@ let start = lasta
 if lastb gt lasta
   let start = lastb
 end
-echo start_edge_us = $&lasta
-echo start_ramp_us = $&lastb
+let start_edge_us = lasta * 1e6
+let start_ramp_us = lastb * 1e6
 let start_us = start * 1e6
-print start_us
+print start_edge_us start_ramp_us start_us
 
 * operating point and currents
 meas tran pd_amp avg i(vsupa) from=3u to=5u

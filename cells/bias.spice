@@ -11,7 +11,7 @@ xpk1 na vbp src vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 xpk2 na vbp src vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
 xpk3 na vbp src vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
 xpk4 na vbp src vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 4
-xrcore vdda src vss sky130_fd_pr__res_high_po_0p35 l=24 $ sets gm = 1/R of the pfets
+xrcore vdda src vss sky130_fd_pr__res_high_po_0p35 l=25.5 $ sets gm = 1/R of the pfets
 xnmir vbp na vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a 1:1 mirror over 0.4 V of drain difference
 xndio na na vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xnmir
 
