@@ -1,0 +1,64 @@
+.subckt gm_in inp inn outp outn vcm vbp en vdda vss
+
+* ENABLE
+* The bias cell pulls vbp to vdda in power-down, which turns every mirror
+* here off. The nfet gates below are held low so that nothing floats.
+xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic only
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only
+xpdref nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loads off in power-down
+xpdcm ncm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ common-mode sinks off in power-down
+xpdcas ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascodes off in power-down
+
+* TAILS
+* One tail on each source of the pair, as the triode degeneration needs.
+xtailp sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA a side, gm near its weak-inversion limit
+xtailn sn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xtailp
+
+* INPUT PAIR
+* The gates sit at the detector level, 0 V to 0.1 V. Wells on the sources
+* keep the tails saturated at slow_cold. The drains cross so that the cell is
+* non-inverting.
+xinp outn inp sp sp sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ regular Vt for gates at 0 V, deep weak inversion for gm and noise
+xinn outp inn sn sn sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116.0 as=116.0 pd=800.58 ps=800.58 $ matches xinp
+
+* TRIODE DEGENERATION
+* Gates on the inputs, so each side's degeneration follows the gate drive of
+* its own input device and offsets part of the pair's compression.
+xdegp sp inp mid sp sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ light degeneration, Gm ten times the unit's
+xdegn sn inn mid sn sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches xdegp
+
+* CASCODED LOADS
+* The fixed part carries most of the tail current, and the common-mode loop
+* trims the rest through small sinks, so its gate node stays fast.
+xcasp outp ncas xp vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four unit cascodes
+xcasn outn ncas xn vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xcasp
+xloadp xp nref vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four unit loads, near the same density
+xloadn xn nref vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xloadp
+xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common-mode share, 6 uA of 0 to 12 uA
+xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xsinkp
+
+* LOAD REFERENCE
+* A cascoded diode, so that the reference sits at the loads' drain voltage
+* and the loads copy it at their own drain voltage.
+xrefp nref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA, wide enough to track the tails over corners
+xrefc nref ncas nrx vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ scaled cascode
+xrefn nrx nref vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ scaled load, 1 uA gives 18 uA in each load
+
+* CASCODE GATE
+* The lower device sits in triode under the same gate, so the loads keep
+* about their saturation voltage over the corners.
+xcbp ncas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
+xcbt ncas ncas cbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at its current density
+xcbb cbx ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the loads' drain voltage
+
+* COMMON-MODE FEEDBACK
+* Two pairs compare each output with vcm. The vcm sides feed the diode of the
+* sinks, so a high output common mode draws more current.
+xcmtp cmsp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
+xcmtn cmsn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
+xcmop vss outp cmsp cmsp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, near weak inversion for gain
+xcmrp ncm vcm cmsp cmsp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
+xcmon vss outn cmsn cmsn sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ senses outn
+xcmrn ncm vcm cmsn cmsn sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference side
+xcmd ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:6 with each sink
+.ends gm_in
