@@ -1,0 +1,65 @@
+ac amplifier: both band-pass sections between the held modulator and the demodulator
+
+.include cells/biquad_in.spice
+.include cells/biquad.spice
+.include cells/lowpass.spice
+
+* SUPPLIES AND BIAS
+vvdda vdda 0 dc {vdd}
+vvddd vddd 0 dc {vddd}
+xbias vddd vbp vcm vdda 0 bias
+cwire_vbp vbp 0 20f
+
+* HELD PHASES
+* The modulator and demodulator sit on their straight phase.
+vph1 ph1 0 dc {vddd}
+vph1b ph1b 0 dc 0
+vph2 ph2 0 dc 0
+vph2b ph2b 0 dc {vddd}
+
+* DETECTOR
+vdet det 0 dc 0 ac 1
+rdet det inp 10k
+
+* CHANNEL FROM MODULATOR TO LOW-PASS
+xmod inp 0 modp modn ph1 ph1b ph2 ph2b vddd 0 modulator
+xsa modp modn sap san vcm vbp vddd vdda 0 biquad_in
+xsb sap san sbp sbn vcm vbp vddd vdda 0 biquad
+xmux sap san sbp sbn muxp muxn vddd vdda 0 range_mux
+xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
+xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
+
+.control
+save sap san sbp sbn muxp muxn modp modn
+ac dec 100 10k 10meg
+let amp = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
+let gain_a = db((v(sap) - v(san)) / (v(modp) - v(modn)))
+let gain_b = db((v(sbp) - v(sbn)) / (v(sap) - v(san)))
+
+* PEAKS AND HALF-POWER POINTS
+* Each centre is the geometric mean of its half-power points, exact for a
+* second-order band-pass and finer than the frequency grid.
+meas ac peak_db max amp
+let edge = peak_db - 3.0103
+meas ac low when amp=edge rise=1
+meas ac high when amp=edge fall=1
+meas ac peak_a_db max gain_a
+meas ac peak_b_db max gain_b
+let edge_a = peak_a_db - 3.0103
+let edge_b = peak_b_db - 3.0103
+meas ac low_a when gain_a=edge_a rise=1
+meas ac high_a when gain_a=edge_a fall=1
+meas ac low_b when gain_b=edge_b rise=1
+meas ac high_b when gain_b=edge_b fall=1
+meas ac amp_200k find amp at=200k
+meas ac amp_2m find amp at=2meg
+
+let f0_khz = sqrt(low * high) / 1e3
+let f0_a_khz = sqrt(low_a * high_a) / 1e3
+let f0_b_khz = sqrt(low_b * high_b) / 1e3
+let q_a = sqrt(low_a * high_a) / (high_a - low_a)
+let q_b = sqrt(low_b * high_b) / (high_b - low_b)
+let reject_2mhz_db = amp_200k - amp_2m
+print peak_db f0_khz f0_a_khz f0_b_khz peak_a_db peak_b_db q_a q_b amp_200k reject_2mhz_db
+.endc
+.end

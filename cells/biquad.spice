@@ -1,0 +1,43 @@
+.subckt biquad inp inn outp outn vcm vbp en vdda vss
+
+* INPUT TRANSCONDUCTOR, K = 10
+* Ten unit cells, so that k is a ratio of identical cells.
+xgm1a inp inn outp outn vcm vbp en vdda vss gm
+xgm1b inp inn outp outn vcm vbp en vdda vss gm
+xgm1c inp inn outp outn vcm vbp en vdda vss gm
+xgm1d inp inn outp outn vcm vbp en vdda vss gm
+xgm1e inp inn outp outn vcm vbp en vdda vss gm
+xgm1f inp inn outp outn vcm vbp en vdda vss gm
+xgm1g inp inn outp outn vcm vbp en vdda vss gm
+xgm1h inp inn outp outn vcm vbp en vdda vss gm
+xgm1i inp inn outp outn vcm vbp en vdda vss gm
+xgm1j inp inn outp outn vcm vbp en vdda vss gm
+
+* DAMPING
+* Two wide cells carry the full output swing with little compression.
+xgm2a outp outn outn outp vcm vbp en vdda vss gm_wide
+xgm2b outp outn outn outp vcm vbp en vdda vss gm_wide
+
+* GYRATOR
+* CL = 2C and gm3 = 2 gm4 keep f0 and Q and halve the swing and the DC
+* offset on the CL node.
+xgm3a outp outn clp cln vcm vbp en vdda vss gm
+xgm3b outp outn clp cln vcm vbp en vdda vss gm
+xgm4a clp cln outn outp vcm vbp en vdda vss gm_wide
+xgm4b clp cln outn outp vcm vbp en vdda vss gm_wide
+
+* SECTION CAPACITORS
+* pfet_01v8_lvt in inversion, gate on the node and channel on vdda, as in
+* section A.
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=4 $ C = 24 pF a node less the next stage's gates
+xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=4 $ matches xcp
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=8 $ CL = 2C, less gm4's gates
+xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=8 $ matches xclp
+
+* WIRE LOADS
+* Section B's output runs past fourteen cells.
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+cwire_clp clp vss 15f
+cwire_cln cln vss 15f
+.ends biquad

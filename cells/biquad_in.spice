@@ -1,0 +1,28 @@
+.subckt biquad_in inp inn outp outn vcm vbp en vdda vss
+
+* INPUT TRANSCONDUCTOR, K = 10
+xgm1 inp inn outp outn vcm vbp en vdda vss gm_in
+
+* DAMPING
+* Output fed back to its own node, a resistor of 1/Gm that sets Q and k.
+xgm2 outp outn outn outp vcm vbp en vdda vss gm
+
+* GYRATOR
+xgm3 outp outn clp cln vcm vbp en vdda vss gm
+xgm4 clp cln outn outp vcm vbp en vdda vss gm
+
+* SECTION CAPACITORS
+* pfet_01v8_lvt in inversion, gate on the node and channel on vdda, so that
+* C holds over process and f0 follows the bias resistor alone. Each node's
+* device is trimmed for the gate load that the node already carries.
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ C = 24 pF a node less the next stage's gates
+xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ matches xcp
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ CL = C, less gm4's gates
+xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ matches xclp
+
+* WIRE LOADS
+cwire_outp outp vss 20f
+cwire_outn outn vss 20f
+cwire_clp clp vss 10f
+cwire_cln cln vss 10f
+.ends biquad_in
