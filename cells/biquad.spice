@@ -19,19 +19,19 @@ xgm2a outp outn outn outp vcm vbp en vdda vss gm_wide
 xgm2b outp outn outn outp vcm vbp en vdda vss gm_wide
 
 * GYRATOR
-* CL = 2C and gm3 = 2 gm4 keep f0 and Q and halve the swing and the DC
-* offset on the CL node.
-xgm3a outp outn clp cln vcm vbp en vdda vss gm
-xgm3b outp outn clp cln vcm vbp en vdda vss gm
-xgm4a clp cln outn outp vcm vbp en vdda vss gm_wide
-xgm4b clp cln outn outp vcm vbp en vdda vss gm_wide
+* CL = 2C with gm3 = 2 gm4 keeps f0 and Q and halves the swing and the DC
+* on the CL node. gm4 takes the full output swing, so it is wide.
+xgm4a outp outn clp cln vcm vbp en vdda vss gm_wide
+xgm4b outp outn clp cln vcm vbp en vdda vss gm_wide
+xgm3a clp cln outn outp vcm vbp en vdda vss gm
+xgm3b clp cln outn outp vcm vbp en vdda vss gm
 
 * SECTION CAPACITORS
 * pfet_01v8_lvt in inversion, gate on the node and channel on vdda, as in
 * section A.
 xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=4 $ C = 24 pF a node less the next stage's gates
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=4 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=8 $ CL = 2C, less gm4's gates
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=8 $ CL = 2C, less gm3's gates
 xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39 l=20 ad=45.24 as=45.24 pd=78.58 ps=78.58 m=8 $ matches xclp
 
 * WIRE LOADS

@@ -8,8 +8,8 @@ xgm1 inp inn outp outn vcm vbp en vdda vss gm_in
 xgm2 outp outn outn outp vcm vbp en vdda vss gm
 
 * GYRATOR
-xgm3 outp outn clp cln vcm vbp en vdda vss gm
-xgm4 clp cln outn outp vcm vbp en vdda vss gm
+xgm4 outp outn clp cln vcm vbp en vdda vss gm
+xgm3 clp cln outn outp vcm vbp en vdda vss gm
 
 * SECTION CAPACITORS
 * pfet_01v8_lvt in inversion, gate on the node and channel on vdda, so that
@@ -17,7 +17,7 @@ xgm4 clp cln outn outp vcm vbp en vdda vss gm
 * device is trimmed for the gate load that the node already carries.
 xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ C = 24 pF a node less the next stage's gates
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ CL = C, less gm4's gates
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ CL = C, less gm3's gates
 xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ matches xclp
 
 * WIRE LOADS
