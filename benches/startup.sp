@@ -5,10 +5,10 @@ bias start-up after an enable edge and on a slow supply ramp
 .csparam supply = {vdd}
 
 * MIRROR LOAD ON VBP
-* What about twenty blocks hang on the bias line: nineteen transconductor tails
-* of 12 uA (three 4/2 copies each), their CMFB tails, the 30 uA tail of gm_in
-* and the two low-pass OTAs. The drains sit at vss, which keeps every copy
-* saturated.
+* The gates of about twenty blocks: nineteen transconductor tails of 12 uA
+* (three 4/2 copies each), their CMFB tails, the 30 uA tail of gm_in and the
+* two low-pass OTAs, 360 uA in all. The drains sit at vss, which keeps every
+* copy saturated.
 .subckt mirror_load vbp vdda vss
 xtails vss vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=57 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmfb vss vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=19 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,12 +16,6 @@ xgmin vss vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 ad=1.16 as=1.16 pd=8
 xotas vss vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_vbp vbp vss 200f
 .ends mirror_load
-
-* Copy of the reference with its drain held at vbp, so that it carries exactly
-* the core current. The follower is a measurement fixture only.
-.subckt core_probe vbp drain vdda vss
-xcopy drain vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends core_probe
 
 * ENABLE EDGES WITH THE SUPPLY UP
 * en comes up at 5 us, drops at 100 us and comes up again at 140 us.
@@ -33,7 +27,9 @@ vcella vdda vcella dc 0
 xbiasa ena vbpa vcma vcella 0 bias
 vloadsa vdda vloadsa dc 0
 xloada vbpa vloadsa 0 mirror_load
-xprobea vbpa copya vdda 0 core_probe
+* Copy of the reference with its drain held at vbp, so that it carries
+* exactly the core current. The follower is a measurement fixture only.
+xprobea copya vbpa vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vproba copya helda dc 0
 efollowa helda 0 vbpa 0 1
 cvcmloada vcma 0 3p
@@ -43,7 +39,7 @@ vsupb vddb 0 pwl(0 0 5u 0 105u {vdd})
 vcellb vddb vcellb dc 0
 xbiasb vcellb vbpb vcmb vcellb 0 bias
 xloadb vbpb vddb 0 mirror_load
-xprobeb vbpb copyb vddb 0 core_probe
+xprobeb copyb vbpb vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vprobb copyb heldb dc 0
 efollowb heldb 0 vbpb 0 1
 cvcmloadb vcmb 0 3p
