@@ -1,10 +1,12 @@
-low-pass Miller OTA loop in its Sallen-Key section, with the output load and without
+low-pass Miller OTA loop with the output load and without, and the sections' common-mode loops
 
 * LOW-PASS LOOP
 
 .include cells/bias.spice
 .include cells/demodulator.spice
 .include cells/lpf_ota.spice
+.include cells/biquad_in.spice
+.include cells/biquad.spice
 
 vsup vdda 0 dc {vdd}
 vsupd vddd 0 dc {vddd}
@@ -69,8 +71,27 @@ vinju outu driveu dc 0 ac 0
 iinju 0 outu dc 0 ac 0
 cwire_outu outu 0 5f
 
+* SECTION COMMON-MODE LOOPS
+* Every cell on a node closes its own loop through that node, so no single
+* wire carries the node's loop. The cells compare their outputs with vcm
+* through equal devices, so a node's common mode follows vcm as H = T/(1 + T),
+* and T = H/(1 - H) is the return ratio of all the node's loops together.
+* Only the sections' vcm carries the test signal, and H is taken against the
+* voltage on their vcm pin.
+vcmtest vcms vcm dc 0 ac 0
+vdet det 0 dc 0
+rdet det inp 10k
+xmod inp 0 modp modn ph1 ph1b ph2 ph2b vddd 0 modulator
+xsa modp modn sap san vcms vbp en vdda 0 biquad_in
+xsb sap san sbp sbn vcms vbp en vdda 0 biquad
+xmux sap san sbp sbn muxp muxn en vdda 0 range_mux
+xdems muxp muxn dsp dsn ph1 ph1b ph2 ph2b vddd 0 demodulator
+* the low-pass input resistors to vcm
+rlpfp dsp vcm 2meg
+rlpfn dsn vcm 2meg
+
 .control
-save vcm drivel outl driveu outu vinjl#branch vinju#branch vsupl#branch vsupu#branch
+save vcm vcms sap san sbp sbn xsa.clp xsa.cln xsb.clp xsb.cln drivel outl driveu outu vinjl#branch vinju#branch vsupl#branch vsupu#branch
 
 * Follower offset and supply currents
 op
@@ -141,6 +162,71 @@ if abs(lag_start_noload_deg) gt 5
 end
 print dc_gain_load_db dc_gain_noload_db lag_start_load_deg lag_start_noload_deg
 print pm_load_deg pm_noload_deg ugf_load_khz ugf_noload_khz lpf_pm_deg
+* SECTION COMMON-MODE MARGINS
+alter @vcmtest[acmag] = 1
+ac dec 40 100 100meg
+let ha = (v(sap) + v(san)) / 2 / v(vcms)
+let hal = (v(xsa.clp) + v(xsa.cln)) / 2 / v(vcms)
+let hb = (v(sbp) + v(sbn)) / 2 / v(vcms)
+let hbl = (v(xsb.clp) + v(xsb.cln)) / 2 / v(vcms)
+let ta = ha / (1 - ha)
+let tal = hal / (1 - hal)
+let tb = hb / (1 - hb)
+let tbl = hbl / (1 - hbl)
+let ga = db(ta)
+let gal = db(tal)
+let gb = db(tb)
+let gbl = db(tbl)
+let laga = -180 / pi * cph(ta)
+let lagal = -180 / pi * cph(tal)
+let lagb = -180 / pi * cph(tb)
+let lagbl = -180 / pi * cph(tbl)
+meas ac cm_ugf_a when ga=0 fall=1
+meas ac cm_ugf_a_cl when gal=0 fall=1
+meas ac cm_ugf_b when gb=0 fall=1
+meas ac cm_ugf_b_cl when gbl=0 fall=1
+meas ac cm_lag_a find laga at=cm_ugf_a
+meas ac cm_lag_a_cl find lagal at=cm_ugf_a_cl
+meas ac cm_lag_b find lagb at=cm_ugf_b
+meas ac cm_lag_b_cl find lagbl at=cm_ugf_b_cl
+let cmfb_pm_a_deg = 180 - cm_lag_a
+let cmfb_pm_a_cl_deg = 180 - cm_lag_a_cl
+let cmfb_pm_b_deg = 180 - cm_lag_b
+let cmfb_pm_b_cl_deg = 180 - cm_lag_b_cl
+let cm_dc_gain_a_db = ga[0]
+let cm_dc_gain_b_db = gb[0]
+let cm_ugf_a_khz = cm_ugf_a / 1e3
+let cm_ugf_b_khz = cm_ugf_b / 1e3
+let cm_ugf_a_cl_khz = cm_ugf_a_cl / 1e3
+let cm_ugf_b_cl_khz = cm_ugf_b_cl / 1e3
+let cmfb_pm_deg = cmfb_pm_a_deg
+if cmfb_pm_a_cl_deg lt cmfb_pm_deg
+  let cmfb_pm_deg = cmfb_pm_a_cl_deg
+end
+if cmfb_pm_b_deg lt cmfb_pm_deg
+  let cmfb_pm_deg = cmfb_pm_b_deg
+end
+if cmfb_pm_b_cl_deg lt cmfb_pm_deg
+  let cmfb_pm_deg = cmfb_pm_b_cl_deg
+end
+let cm_lag_start_a = laga[0]
+let cm_lag_start_a_cl = lagal[0]
+let cm_lag_start_b = lagb[0]
+let cm_lag_start_b_cl = lagbl[0]
+if abs(cm_lag_start_a) gt 5
+  let cmfb_pm_deg = 0
+end
+if abs(cm_lag_start_a_cl) gt 5
+  let cmfb_pm_deg = 0
+end
+if abs(cm_lag_start_b) gt 5
+  let cmfb_pm_deg = 0
+end
+if abs(cm_lag_start_b_cl) gt 5
+  let cmfb_pm_deg = 0
+end
+print cm_dc_gain_a_db cm_dc_gain_b_db cm_lag_start_a cm_lag_start_a_cl cm_lag_start_b cm_lag_start_b_cl cm_ugf_a_khz cm_ugf_a_cl_khz cm_ugf_b_khz cm_ugf_b_cl_khz
+print cmfb_pm_a_deg cmfb_pm_a_cl_deg cmfb_pm_b_deg cmfb_pm_b_cl_deg cmfb_pm_deg
 .endc
 
 .end
