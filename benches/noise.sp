@@ -1,0 +1,46 @@
+noise at 200 kHz referred to the detector, modulator and demodulator held
+
+.include cells/biquad_in.spice
+.include cells/biquad.spice
+.include cells/lowpass.spice
+
+* ngspice has no periodic noise analysis and its devices make no noise in a
+* transient. This is an estimate from .noise with the switches held on their
+* straight phase, so each side's noise passes one modulator switch and the
+* sections as they run at the chopping frequency.
+
+* SUPPLIES AND BIAS
+vvdda vdda 0 dc {vdd}
+vvddd vddd 0 dc {vddd}
+xbias vddd vbp vcm vdda 0 bias
+cwire_vbp vbp 0 20f
+
+* HELD PHASES
+vph1 ph1 0 dc {vddd}
+vph1b ph1b 0 dc 0
+vph2 ph2 0 dc 0
+vph2b ph2b 0 dc {vddd}
+
+* DETECTOR
+* The source's own thermal noise is left out, as the specification asks.
+vdet det 0 dc 0 ac 1
+rdet det inp 10k noisy=0
+
+* CHANNEL FROM MODULATOR TO LOW-PASS
+xmod inp 0 modp modn ph1 ph1b ph2 ph2b vddd 0 modulator
+xsa modp modn sap san vcm vbp vddd vdda 0 biquad_in
+xsb sap san sbp sbn vcm vbp vddd vdda 0 biquad
+xmux sap san sbp sbn muxp muxn vddd vdda 0 range_mux
+xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
+xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
+
+.control
+* Three points, the middle one at 200 kHz
+noise v(muxp, muxn) vdet lin 3 190k 210k
+setplot noise1
+let freq_khz = frequency[1] / 1e3
+let vn_nv = inoise_spectrum[1] * 1e9
+let out_nv = onoise_spectrum[1] * 1e9
+print freq_khz vn_nv out_nv
+.endc
+.end
