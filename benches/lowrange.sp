@@ -1,0 +1,52 @@
+low-range gain of the whole channel at its 5 mV full scale
+
+.include cells/biquad_in.spice
+.include cells/biquad.spice
+.include cells/lowpass.spice
+.include cells/channel.spice
+.include cells/cuechop.spice
+
+* SUPPLIES
+vvdda vdda 0 dc {vdd}
+vvddd vddd 0 dc {vddd}
+
+* DETECTOR
+vdet det 0 dc 0
+rdet det inp 10k
+
+* CLOCK THROUGH A KIT INVERTER
+vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
+xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
+
+* CONTROL THROUGH KIT BUFFERS
+* Awake in the low range, low-pass released.
+xbuf_en vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+xbuf_lpf 0 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
+xbuf_range 0 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
+
+* CHANNEL
+xdut inp 0 outp outn clk en lpf_rst range vcm vdda vddd 0 cuechop
+
+* OUTPUT LOAD
+cloadp outp 0 20p
+cloadn outn 0 20p
+rloadp outp vcm 500k
+rloadn outn vcm 500k
+
+.control
+save xdut.xch.demp xdut.xch.demn
+* Section B stays on and clips at this level, as it does in use. The gain is
+* the demodulator's mean output over ten chopper cycles after ten of warm-up,
+* against 0 mV, since the low-pass passes DC at unity.
+tran 20n 100u
+meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
+meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
+alter vdet dc = 5m
+tran 20n 100u
+meas tran dem5p avg v(xdut.xch.demp) from=50u to=100u
+meas tran dem5n avg v(xdut.xch.demn) from=50u to=100u
+let gain = ((dem5p - dem5n) - (tran1.dem0p - tran1.dem0n)) / 5m
+let low_gain_db = 20 * log10(gain)
+print low_gain_db
+.endc
+.end

@@ -1,3 +1,25 @@
 # Design notes
 
-No design failure has been met yet, because no block has been simulated.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs of the named bench at the named corner.
+
+## Transconductors
+
+- **Tails short by a third.** A pfet switch in series with the tail sources (4/0.5) dropped 30 mV at 15 uA, and the tails, which run near weak inversion, lost a third of their current (4.0 uA for 6 uA). We removed the series switch. The bias cell pulls vbp to vdda in power-down, which turns every mirror off, and the nfet gates are held low by small pull-downs.
+- **Narrow mirrors copy the wrong current.** A pfet_01v8 of W = 1 um, L = 2 um under vbp carried 1.5 uA against 1.0 uA scaled from the 4/2 diode, and the ratio moved by 8% over the corners. The fixed part of each load then exceeded the tail and the output common mode fell to 0.06 V. References now use W/L = 3/6 devices, whose ratio to the tails moves by 3% over the corners, and the load reference is a cascoded diode at the loads' own drain voltage.
+- **Common-mode loop out of range.** With the common-mode sinks at a tenth of the load current, the loop could not absorb the spread between the fixed load and the tail, and the output common mode sat 70 mV to 90 mV low at slow_cold. The sinks now carry about half of each side's current (3 uA of 0 to 6 uA) from a 1:3 mirror, and the sensing pairs are wide and short (8/1), which brought the error within 23 mV at every corner (gm bench).
+- **The unit compresses too much for section B's full swing.** The triode-degenerated pair runs near weak inversion at 6 uA a side, where the triode devices have little gate drive too. The unit's Gm falls by 2.4% at 127 mV at tt and by 4.6% at slow_cold (gm bench). gm_wide has five times the degeneration and 7.2 uA a side, and gives 0.93% at tt but 2.1% at slow_cold. Only gm_wide takes section B's full swing.
+- **gm_in at its weak-inversion limit.** A 30 uA tail gave at most 110 uS, because Gm here is half the per-side gm and the pair was already in weak inversion. gm_in now has 24 uA a side, a 400/2 pair and light degeneration (149 uS at tt, ten times the unit within 1%). Its ratio to the unit moves from 9.3 at slow_cold to 11.7 at fast_hot, because gm_in is a regular-Vt pair in deep weak inversion and the unit is an lvt pair nearer moderate inversion.
+
+## Sections
+
+- **Section B's gyrator was wired the wrong way round.** The two units first took the output node and the two wide cells the CL node, which gives the same f0 and Q but leaves the full swing on the units and does not halve the CL node's swing. The wide cells now take the output node into CL (gm4), and the units feed CL back (gm3 = 2 gm4).
+- **Section A's Q of 1.19.** Section B's ten gm1 inputs add about 10 pF to section A's output node, which raised C over CL. Section A's output capacitor is smaller than its CL capacitor to make up for the gate load (ac bench: Q of 0.99 at tt).
+
+## Low-pass
+
+- **The stability bench measured the wrong loop.** Opening the loop at the OTA's inverting input left the positive path through C1 closed. That path has a gain of about 16 near fc, so the opened circuit had right-half-plane poles and the phase climbed about 250 degrees before crossover; the 72 degrees first reported came only from a wrapping formula. The loop is now opened between the OTA output and the section output, and measured with voltage and current injection, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone read 94 degrees at fast_cold against the true 70 degrees, because the OTA's output impedance is comparable to the 20 pF load at 400 kHz.
+- **106 uA in power-down.** A pfet pulled the OTA's second-stage gate to vdda, which forward-biased the drain junction of the input device into its floating well. The pair then conducted into the mirror. An nfet now holds the gate at vss, which turns the output device off, and a second nfet holds the output at vss (37 nA for both OTAs at fast_hot).
+
+## Bias
+
+- **Start-up bench against the wrong load.** The first bench loaded vbp with 80 copies of an 8/2 device (640 uA, twice the channel) on a separate supply, took the ramp time against the cell's own final current with the 90% point fixed, and took power-down current right after the operating point. It now loads vbp with 90 copies of the 4/2 device on the cell's own supply, measures the ramp against the current found after an enable edge from the measured 90% point, and takes power-down after the core has run and been shut down.
