@@ -1,21 +1,23 @@
-cuechop logic probe: sequencer by d_cosim, clock phases and modulator
+cuechop logic probe: sequencer by d_cosim, clock phases and switch banks
 
-.include ../cells/chopclk.spice
-.include ../cells/modulator.spice
-
-.param vdd=1.8 vddd=1.8
+.include cells/chopclk.spice
+.include cells/modulator.spice
+.include cells/demodulator.spice
 
 * SUPPLIES
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vvss vss 0 0
+vvcm vcm 0 {0.26*vdd}
 
 * CLOCK THROUGH A KIT INVERTER
 vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src vss vss vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CHIP REQUESTS
-venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 364u {vddd} 364.001u 0)
+* A wake-up in the low range, a range request once ready is up, enable
+* dropped, then a second wake-up with the high range requested.
+venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 364u {vddd} 364.001u 0 382u 0 382.001u {vddd})
 vrequest range_request 0 pwl(0 0 344u 0 344.001u {vddd})
 
 * SEQUENCER
@@ -32,51 +34,105 @@ xbuf_lpf lpf_rst_raw vss vss vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
 xbuf_range range_raw vss vss vddd vddd range sky130_fd_sc_hd__buf_2
 xbuf_ready ready_raw vss vss vddd vddd ready sky130_fd_sc_hd__buf_2
 
-* CLOCK PHASES AND MODULATOR
+* CLOCK PHASES
 xclk clk en ph1 ph1b ph2 ph2b vddd vss chopclk
-vdet det 0 1m
-rdetp det inp 5k
-rdetn inn 0 5k
-xmod inp inn modp modn ph1 ph1b ph2 ph2b vddd vss modulator
 
-* NEXT-STAGE STAND-IN
-* gm_in's gate capacitance and the phase lines of the demodulator.
-cload_modp modp vss 50f
-cload_modn modn vss 50f
-cload_ph1 ph1 vss 30f
-cload_ph1b ph1b vss 30f
-cload_ph2 ph2 vss 30f
-cload_ph2b ph2b vss 30f
+* About 300 um of metal 1 on each phase line (25 fF to substrate and 13 fF to
+* a neighbour at minimum spacing).
+cwire_ph1 ph1 vss 40f
+cwire_ph1b ph1b vss 40f
+cwire_ph2 ph2 vss 40f
+cwire_ph2b ph2b vss 40f
+
+* MODULATOR
+* The detector model of the chain: 10 kOhm at 1 mV, its source grounded. The
+* outputs carry gm_in's gates and wire.
+vdet det 0 1m
+rdet det inp 10k
+xmod inp vss modp modn ph1 ph1b ph2 ph2b vddd vss modulator
+cgate_modp modp vss 0.5p
+cgate_modn modn vss 0.5p
+
+* DEMODULATOR
+* Inputs at vcm, outputs into the 2 MOhm Sallen-Key input.
+xdem vcm vcm demp demn ph1 ph1b ph2 ph2b vddd vss demodulator
+rlpf_p demp vcm 2meg
+rlpf_n demn vcm 2meg
+cin_demp demp vss 0.2p
+cin_demn demn vss 0.2p
 
 .csparam half={vddd/2}
+.csparam low={0.1*vddd}
 
 .control
-save enable range_request range en lpf_rst ready ph1 ph2 ph1b ph2b modp modn
-tran 5n 368u
+save enable range_request range en lpf_rst ready ph1 ph2
+option trtol=1
+tran 5n 720u 0 10n
+
+* FIRST WAKE-UP, LOW RANGE
 meas tran t_enable when v(enable)=half rise=1
 meas tran t_en when v(en)=half rise=1
 meas tran t_lpf when v(lpf_rst)=half fall=1
 meas tran t_ready when v(ready)=half rise=1
-meas tran t_disable when v(enable)=half fall=1
+let en_us = (t_en - t_enable) * 1e6
+let lpf_rst_us = (t_lpf - t_enable) * 1e6
+let ready_us = (t_ready - t_enable) * 1e6
+
+* RANGE REQUEST
 meas tran t_request when v(range_request)=half rise=1
 meas tran t_drop when v(ready)=half fall=1
 meas tran t_range when v(range)=half rise=1
+meas tran t_lpf_range when v(lpf_rst)=half rise=1 from=344u
+let ready_drop_ns = (t_drop - t_request) * 1e9
+let range_us = (t_range - t_request) * 1e6
+let lpf_range_us = (t_lpf_range - t_request) * 1e6
+
+* ENABLE DROPPED
+meas tran t_disable when v(enable)=half fall=1
 meas tran t_off when v(en)=half fall=1
-meas tran t_ph1_fall when v(ph1)=half fall=10
-meas tran t_ph2_rise when v(ph2)=half rise=10
-meas tran t_ph2_fall when v(ph2)=half fall=10
-meas tran t_ph1_rise when v(ph1)=half rise=11
-meas tran ph1_before max v(ph1) from=0 to=9u
-meas tran ph2_after max v(ph2) from=365u to=368u
-meas tran vmod_on avg v(modp) from=200u to=300u
-let en_us = (t_en - t_enable)*1e6
-let lpf_rst_us = (t_lpf - t_enable)*1e6
-let ready_us = (t_ready - t_enable)*1e6
-let ready_drop_ns = (t_drop - t_request)*1e9
-let range_us = (t_range - t_request)*1e6
-let off_ns = (t_off - t_disable)*1e9
-let gap12_ns = (t_ph2_rise - t_ph1_fall)*1e9
-let gap21_ns = (t_ph1_rise - t_ph2_fall)*1e9
-print en_us lpf_rst_us ready_us ready_drop_ns range_us off_ns gap12_ns gap21_ns ph1_before ph2_after
+meas tran t_range_off when v(range)=half fall=1
+let off_ns = (t_off - t_disable) * 1e9
+let range_off_ns = (t_range_off - t_disable) * 1e9
+
+* SECOND WAKE-UP, HIGH RANGE REQUESTED
+meas tran t_enable2 when v(enable)=half rise=2
+meas tran t_en2 when v(en)=half rise=2
+meas tran t_range2 when v(range)=half rise=2
+meas tran t_lpf2 when v(lpf_rst)=half fall=2
+meas tran t_ready2 when v(ready)=half rise=2
+let en2_us = (t_en2 - t_enable2) * 1e6
+let range2_us = (t_range2 - t_enable2) * 1e6
+let lpf_rst2_us = (t_lpf2 - t_enable2) * 1e6
+let ready2_us = (t_ready2 - t_enable2) * 1e6
+
+* PHASE GAPS
+* From the old phase falling through 10% of vddd to the new one rising through
+* it, on the nfet lines, since the pfets of both banks have no channel at the
+* detector's level or at vcm.
+meas tran t_ph1_fall when v(ph1)=low fall=10
+meas tran t_ph2_rise when v(ph2)=low rise=10
+meas tran t_ph2_fall when v(ph2)=low fall=10
+meas tran t_ph1_rise when v(ph1)=low rise=11
+let gap12_ns = (t_ph2_rise - t_ph1_fall) * 1e9
+let gap21_ns = (t_ph1_rise - t_ph2_fall) * 1e9
+
+* PHASES WHILE EN IS LOW AND ON RESUMING
+* en rises just after a clock edge with clk high, so ph2 must stay low until
+* ph1's first pulse ends.
+meas tran ph1_idle max v(ph1) from=0 to=19.9u
+meas tran ph2_idle max v(ph2) from=0 to=19.9u
+meas tran ph1_off max v(ph1) from=364.1u to=389.9u
+meas tran ph2_off max v(ph2) from=364.1u to=389.9u
+meas tran t_ph1_resume when v(ph1)=low rise=1 from=389.9u
+meas tran ph2_resume max v(ph2) from=389.9u to=392.4u
+let before = (ph1_idle + ph2_idle + abs(ph1_idle - ph2_idle)) / 2
+let after = (ph1_off + ph2_off + abs(ph1_off - ph2_off)) / 2
+let phase_idle_v = (before + after + abs(before - after)) / 2
+let resume_ns = (t_ph1_resume - t_en2) * 1e9
+let ph2_resume_v = ph2_resume
+
+print en_us lpf_rst_us ready_us ready_drop_ns range_us lpf_range_us off_ns range_off_ns
+print en2_us range2_us lpf_rst2_us ready2_us
+print gap12_ns gap21_ns phase_idle_v resume_ns ph2_resume_v
 .endc
 .end
