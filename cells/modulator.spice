@@ -2,7 +2,7 @@
 
 * The pfets never conduct, since the detector keeps both inputs within 0.1 V
 * of ground. They stay in the gates because their overlap capacitance, driven
-* by the complementary phase, takes about a tenth off the chopped residual.
+* by the complementary phase, takes 5% to 10% off the chopped residual.
 
 * STRAIGHT ON PH1
 xn1p outp ph1 inp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least charge injection
