@@ -51,10 +51,12 @@ xbuf_ready ready_raw 0 0 vbench vbench ready sky130_fd_sc_hd__buf_2
 xdut inp 0 outp outn clk en lpf_rst range vcm vdda vddd 0 cuechop
 
 * OUTPUT LOAD
-* The datasheet's largest load: 20 pF on each output, 1 MOhm across them.
+* The largest load of the datasheet on each output: 20 pF to vss and
+* 500 kOhm to vcm.
 cloadp outp 0 20p
 cloadn outn 0 20p
-rload outp outn 1meg
+rloadp outp vcm 500k
+rloadn outn vcm 500k
 
 .control
 set wr_singlescale
