@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before the circuits were designed, and again after a check of the unit transconductor on the kit. Each row is a case that broke the plan, what we changed, and the bench or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - MIM section capacitors with a bias whose Gm follows 1/R move f0 from -23% (slow_hot) to +35% (fast_cold). Ideal sections then give 28.7 dB of gain and 31.9 dB of 2 MHz rejection at fast_cold.
+     - gain_high and reject_2mhz fail
+     - Section capacitors are pfet_01v8_lvt devices in inversion, whose capacitance the kit holds over process. The low-pass keeps cap_mim_m3_1.
+     - ac bench (f0_khz, reject_2mhz_db) and chain at every corner
+   * - R2
+     - A unit of 6 uA steers most of its current at section B's 127 mV swing, so Gm compresses by 4% to 9%, k rises, f0 falls and a model from small-signal runs misses it.
+     - model agreement and full scale out of reach
+     - Units of 12 uA or more; full scale of 1 mV (high range) and 5 mV (low range).
+     - section bench, row gm_compression
+   * - R3
+     - Up to fourteen outputs load a section node. Their conductance adds to gm2 and lowers Q and k; below Gm r_o of about 17 the 2 MHz row fails at fast_cold.
+     - reject_2mhz and gain_high fail with plain loads
+     - Cascoded NMOS loads and a long pair; vcm at 0.26 vdda to leave the cascode room. The gm bench prints each cell's output resistance.
+     - ac bench, rows q_a and q_b (at least 0.9)
+   * - R4
+     - The kit's 1.8 V devices keep their intrinsic capacitance over process, so f0 follows the bias resistor alone, from -15% to +20%.
+     - margins thinner than first stated
+     - f0 centred near 194 kHz at tt. The oxide spread of silicon (about 4%) is not simulated by the kit.
+     - ac bench prints f0_khz at every corner
+   * - R5
+     - Every cell on a section node closes its own common-mode loop, so the loops add. A bench that opens one cell's loop while the others stay closed measures a loop that never crosses 0 dB.
+     - cmfb_stability mis-measured
+     - The common-mode loop of each node is taken as a whole, from the node's response to the cells' shared vcm reference (T = H/(1 - H)). The sinks that the loop drives are small, so its own pole sits high.
+     - stability bench, row cmfb_stability (worst of four nodes)
+   * - R6
+     - A sequencer that keeps its count when enable falls raises ready at once on the next wake-up, long before the output settles; with the clock stopped en never fell.
+     - ready false, power-down lost
+     - A low enable clears the sequencer at once without the clock; its rise passes two flip-flops.
+     - chain bench (ready_margin_us); the sequencer's own bench is not built yet
+   * - R7
+     - A range change while ready is high left ready high while the output moves by 20 dB.
+     - ready false
+     - A range change drops ready, raises lpf_rst for eight cycles and restarts the count.
+     - logic probe bench; the sequencer's own bench is not built yet
+   * - R8
+     - The noise budget left out section A's own three units and one of the two modulator switches.
+     - margin thinner than stated
+     - Budget restated; the stretch row of 25 nV/rtHz stays open.
+     - noise bench at tt and slow_hot
+   * - R9
+     - At DC, section B's CL node carries gm1/gm3 times the DC at the section's input. With 2% load mismatch in section A's units, a 3 sigma part puts some 170 mV there, beside the signal. The gain row runs without mismatch and the offset row sees this offset chopped away.
+     - gain and phase wrong in some parts, unseen by every row
+     - Units with loads of large area at high overdrive, and section B's gyrator scaled so that gm1/gm3 is 5.
+     - offset bench prints the high-range gain of each of its 30 samples, row gain_samples
+   * - R10
+     - ready stayed high for 10 to 15 us after a range request, so a read right after it sees the old range's output.
+     - ready false after a range request
+     - ready falls at once, without the clock, while range_request differs from range, and its register is cleared one edge before range changes.
+     - logic probe bench (ready_drop_ns); the sequencer bench and the flow's constraint are not built yet
+   * - R11
+     - The outputs had no stated load, so the low-pass could be simulated nearly unloaded. An ADC input or shared line of 20 pF cuts the OTA's margin.
+     - lpf_stability passes on an unrepresentative bench
+     - Each output drives up to 20 pF to vss and 500 kOhm to vcm in the chain, stability and offset benches, and stability also runs with no load.
+     - rows lpf_stability (worse of both) and lpf_stability_unloaded
+   * - R12
+     - The unit's Gm compression at 127 mV stayed above 1% at 15 uS and 6 uA a side, its output resistance and offset missed the plan, and its tail left no margin at slow_cold.
+     - the compression row fails
+     - gm2 and gm4 of section B are each two gm_wide cells; longer loads and pair; the cascode gate comes from a branch inside each cell that tracks the loads; the pair's wells are tied to their sources.
+     - section bench (row gm_compression), gm bench (margins, output resistance)
+   * - R13
+     - At slow_cold and 1.62 V, section B's CL node with signal and 3 sigma DC left the lvt pairs' tails out of saturation. At a low-range full scale of 10 mV, section A's units carried 127 mV.
+     - section B's gain and phase move in some parts; low range misses its full scale
+     - Section B's gyrator scaled (CL = 2C, gm3 = 2 gm4); low-range full scale of 5 mV, measured with section B clipping.
+     - section bench with 6 mV of DC at its input; row gain_low

@@ -23,3 +23,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Bias
 
 - **Start-up bench against the wrong load.** The first bench loaded vbp with 80 copies of an 8/2 device (640 uA, twice the channel) on a separate supply, took the ramp time against the cell's own final current with the 90% point fixed, and took power-down current right after the operating point. It now loads vbp with 90 copies of the 4/2 device on the cell's own supply, measures the ramp against the current found after an enable edge from the measured 90% point, and takes power-down after the core has run and been shut down.
+
+## Clock driver and switches
+
+- **A runt on ph2 overlapping ph1.** When en rose 0.7 ns before a clock edge, ph2 gave a 1.3 ns runt that overlapped the start of ph1, because a pulse shorter than the delay line never reaches the other phase's interlock. clkb is now a NOR of clk and the inverted en, so it is held low while en is low. en must rise while clk is high, which the sequencer's flop does by construction, and the cell says so.
+- **Clock driver leakage at fast_hot.** With en low the driver drew 0.32 uA, from the regular-Vt pfets of the phase drivers (95 nA each). High-Vt pfets brought it to 53 nA (switches bench).
+- **Phase gap measured coarsely.** With a fixed maximum step the gap was off by up to 1 ns. The switch benches use trtol=1 with a 10 ns step, which matches a 0.1 ns step within 0.02 ns.
+- **Switch pfets with no channel.** With the detector at 0 V to 0.1 V and the demodulator at vcm, the pfets of the transmission gates carry at most 0.1% of the current. The range mux lost its pfets. The modulator and demodulator keep theirs for their opposing overlap charge, which lowers the modulator's residual by 5% to 10% (switches bench).
+- **Light loads in the first logic probe.** It loaded the modulator with 50 fF and each phase line with 30 fF, against 0.5 pF of gm_in's gates and about 300 um of wire with the demodulator. The probe now carries the real loads.
