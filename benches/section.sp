@@ -35,20 +35,39 @@ xdc dip din dop don vcm vbp vddd vdda 0 biquad
 
 * WIDE CELL REPLICAS
 * One sees the large section's own output waveform, one a small sine. Their
-* outputs are held at vcm so that the current can be read.
+* outputs are held at a copy of vcm so that the current can be read, and that
+* current stays off the bias cell's divider.
+vhold hold 0 dc {vcmv}
 xrepl lop lon rlp rln vcm vbp vddd vdda 0 gm_wide
-vhlp rlp vcm 0
-vhln rln vcm 0
-vrs rsp vcm dc 0 sin(0 0.5m {fsig})
-vrn vcm rsn dc 0 sin(0 0.5m {fsig})
-xreps rsp rsn rsop rson vcm vbp vddd vdda 0 gm_wide
-vhsp rsop vcm 0
-vhsn rson vcm 0
+vhlp rlp hold 0
+vhln rln hold 0
+vrs rsp hold dc 0 sin(0 0.5m {fsig})
+vrn hold rsn dc 0 sin(0 0.5m {fsig})
+xreps rsp rsn rsop rson hold vbp vddd vdda 0 gm_wide
+vhsp rsop hold 0
+vhsn rson hold 0
 xrepd dop don rdop rdon vcm vbp vddd vdda 0 gm_wide
-vhdp rdop vcm 0
-vhdn rdon vcm 0
+vhdp rdop hold 0
+vhdn rdon hold 0
 
 .control
+* TAIL MARGINS ON 6 MV OF INPUT DC
+save @m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vdsat]
+op
+let m4p = abs(@m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let m4n = abs(@m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let m3p = abs(@m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let m3n = abs(@m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let wide_tail_margin_v = m4p
+if m4n lt m4p
+  let wide_tail_margin_v = m4n
+end
+let unit_tail_margin_v = m3p
+if m3n lt m3p
+  let unit_tail_margin_v = m3n
+end
+print wide_tail_margin_v unit_tail_margin_v
+
 save lop lon sop son dop don xdc.clp xdc.cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn)
 tran 20n 60u
 let tstart = 40u
