@@ -22,7 +22,7 @@ Every figure below comes from the schematic with estimated wire loads; no layout
 |---|---|---|---|---|---|
 | High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 35.52 | 38.24 | slow_hot | met |
 | High-range DC gain at typical (dB) | 30 to 40 | 37.68 | 37.68 | tt | met |
-| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 17.15 | 19.26 | slow_hot | met |
+| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 17.15 | 19.26 | slow_cold | met |
 | 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 37.81 | 41.11 | fast_cold | met |
 | Centre frequency of the AC amplifier (kHz) | 165 to 233 (own) | 177.6 | 217.6 | slow_hot | met |
 | Q of section A, section B | at least 0.9 (own) | 0.971, 0.957 | 0.995, 0.991 | slow_cold, fast_hot | met |
@@ -35,7 +35,7 @@ Every figure below comes from the schematic with estimated wire loads; no layout
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | met |
 | Common-mode loop phase margin, worst node (deg) | at least 45 | 66.4 | 75.7 | slow_cold | met |
 | Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | met |
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.09 | 2.13 | slow_cold | missed |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.15 | 2.13 | slow_cold | missed |
 | Model agreement, sequencer bench and flow | | | | | not built |
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
