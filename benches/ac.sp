@@ -8,7 +8,7 @@ ac amplifier: both band-pass sections between the held modulator and the demodul
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 
 * HELD PHASES
 * The modulator and demodulator sit on their straight phase.

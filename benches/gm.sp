@@ -7,7 +7,7 @@ unit, wide and input transconductors alone: Gm, compression at 127 mV, output re
 vsup vdda 0 dc {vdd}
 ven en 0 dc {vddd}
 xbias en vbp vcmb vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 vcm vcm 0 dc {vcmv}
 
 * LARGE SIGNAL, OUTPUTS HELD AT VCM

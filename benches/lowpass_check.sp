@@ -20,7 +20,7 @@ xbuf_rst rst_raw 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
 
 * BIAS
 xbias en vbp vcm vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 
 * DEMODULATED SIGNAL
 * 80 mV differential at vcm, the high range's output at 1 mV, through the

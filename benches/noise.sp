@@ -13,7 +13,7 @@ noise at 200 kHz referred to the detector, modulator and demodulator held
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 
 * HELD PHASES
 vph1 ph1 0 dc {vddd}

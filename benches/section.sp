@@ -8,7 +8,7 @@ section B alone at the 1 mV level: gain and Gm compression against small signal
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 
 * LARGE SIGNAL
 * 12.7 mV at the input is section A's output at the 1 mV detector level.

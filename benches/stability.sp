@@ -12,7 +12,7 @@ vsup vdda 0 dc {vdd}
 vsupd vddd 0 dc {vddd}
 ven en 0 dc {vddd}
 xbias en vbp vcm vdda 0 bias
-cwire_vbp vbp 0 20f
+cwire_vbp vbp 0 150f
 
 * Demodulator held on its straight phase
 vph1 ph1 0 dc {vddd}

@@ -19,11 +19,11 @@ xlpf demp demn outp outn lpf_rst vcm vbp en vdda vss lowpass
 
 * WIRE LOADS
 * The phase lines run along the whole channel from the clock driver to both
-* switch banks, about 300 um of metal 1 each.
-cwire_ph1 ph1 vss 12f
-cwire_ph1b ph1b vss 12f
-cwire_ph2 ph2 vss 12f
-cwire_ph2b ph2b vss 12f
+* switch banks, about 300 um of metal 1 each, with a neighbour on one side.
+cwire_ph1 ph1 vss 40f
+cwire_ph1b ph1b vss 40f
+cwire_ph2 ph2 vss 40f
+cwire_ph2b ph2b vss 40f
 cwire_sap sap vss 5f
 cwire_san san vss 5f
 cwire_sbp sbp vss 5f
