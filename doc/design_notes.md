@@ -9,6 +9,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Common-mode loop out of range.** With the common-mode sinks at a tenth of the load current, the loop could not absorb the spread between the fixed load and the tail, and the output common mode sat 70 mV to 90 mV low at slow_cold. The sinks now carry about half of each side's current (3 uA of 0 to 6 uA) from a 1:3 mirror, and the sensing pairs are wide and short (8/1), which brought the error within 23 mV at every corner (gm bench).
 - **The unit compresses too much for section B's full swing.** The triode-degenerated pair runs near weak inversion at 6 uA a side, where the triode devices have little gate drive too. The unit's Gm falls by 2.4% at 127 mV at tt and by 4.6% at slow_cold (gm bench). gm_wide has five times the degeneration and 7.2 uA a side, and gives 0.93% at tt but 2.1% at slow_cold. Only gm_wide takes section B's full swing.
 - **Compression of gm_wide at slow_cold, first attempt.** gm_wide (7.2 uA a side, 24/8 pair, 1.3/1 triode devices) gives 0.78% at tt but 2.13% at slow_cold in the section bench. In the gm bench at slow_cold we tried a 10 uA tail (1.73%, tail margin 0.035 V), a 12/8 pair (1.40%, tail margin -0.023 V) and both with a 16/8 pair (1.08%, tail margin -0.013 V). Every variant that comes near 1% takes the tail out of saturation with the inputs at vcm + 0.1 V, so none was taken. The row stays open.
+- **Compression of gm_wide at slow_cold, second attempt.** With the triode devices' gates crossed (each driven from the other side's input) the wide cell gave 2.21% at slow_cold and 1.05% at tt in the gm bench, worse than the direct drive (2.14% and 0.93%). In near-weak inversion neither drive linearises the pair enough. The direct drive stays.
 - **gm_in at its weak-inversion limit.** A 30 uA tail gave at most 110 uS, because Gm here is half the per-side gm and the pair was already in weak inversion. gm_in now has 24 uA a side, a 400/2 pair and light degeneration (149 uS at tt, ten times the unit within 1%). Its ratio to the unit moves from 9.3 at slow_cold to 11.7 at fast_hot, because gm_in is a regular-Vt pair in deep weak inversion and the unit is an lvt pair nearer moderate inversion.
 
 ## Sections
