@@ -16,7 +16,7 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; no layout is drawn yet. They were made by `signoff run signoff/cuechop.toml` on 2026-12-22 (five corners, 30 fixed-seed mismatch samples for the offset rows), except the compression row, which comes from `signoff sim signoff/cuechop.toml section` at each corner after the section bench was mended.
+Every figure below comes from the schematic with estimated wire loads; no layout is drawn yet. They were made by `bash .ci/run` in a fresh clone of commit 0734346 on 2026-12-22, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (15.5 minutes on 8 cores).
 
 | Figure | Limit | Least | Greatest | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -27,15 +27,15 @@ Every figure below comes from the schematic with estimated wire loads; no layout
 | Centre frequency of the AC amplifier (kHz) | 165 to 233 (own) | 177.6 | 217.6 | slow_hot | met |
 | Q of section A, section B | at least 0.9 (own) | 0.971, 0.957 | 0.995, 0.991 | slow_cold, fast_hot | met |
 | Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.4 | 32.3 | slow_hot | met, stretch missed |
-| Input offset over 30 samples (uV) | within 250 | -41.4 | 41.4 | tt sample 10 | met |
+| Input offset over 30 samples (uV) | within 250 | -42.0 | 40.3 | tt sample 10 | met |
 | High-range gain over 30 samples (dB) | 30 to 40 (own) | 36.26 | 38.07 | tt | met |
 | Settling to 1% after enable (us) | at most 400 (stretch 200) | 193.6 | 311.6 | slow_hot | met, stretch missed |
-| Active supply current (uA) | at most 400 at tt | 373.7 | 373.7 | tt | met |
+| Active supply current (uA) | at most 400 at tt | 373.8 | 373.8 | tt | met |
 | Power-down supply current (uA) | at most 2 | 0.0033 | 0.083 | fast_hot | met |
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | met |
 | Common-mode loop phase margin, worst node (deg) | at least 45 | 66.4 | 75.7 | slow_cold | met |
 | Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | met |
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.15 | 2.13 | slow_cold | missed |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.15 | 2.13 | slow_cold | missed, listed |
 | Model agreement, sequencer bench and flow | | | | | not built |
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
