@@ -15,10 +15,10 @@ xgm3 clp cln outn outp vcm vbp en vdda vss gm
 * pfet_01v8_lvt in inversion, gate on the node and channel on vdda, so that
 * C holds over process and f0 follows the bias resistor alone. Each node's
 * device is trimmed for the gate load that the node already carries.
-xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ C = 24 pF a node less the next stage's gates
-xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=23.5 l=20 ad=27.26 as=27.26 pd=47.58 ps=47.58 m=4 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ CL = C, less gm3's gates
-xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=39.7 l=20 ad=46.052 as=46.052 pd=79.98 ps=79.98 m=4 $ matches xclp
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ C = 24 pF a node less the next stage's gates
+xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ matches xcp
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=158.8 l=20 ad=46.052 as=46.052 pd=318.18 ps=318.18 $ CL = C, less gm3's gates
+xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=158.8 l=20 ad=46.052 as=46.052 pd=318.18 ps=318.18 $ matches xclp
 
 * WIRE LOADS
 cwire_outp outp vss 20f
