@@ -11,7 +11,7 @@ xpdcas ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * TAILS
 * One tail on each source of the pair, as the triode degeneration needs.
-xtailp sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, 1.5 times the 4/2 bias diode
+xtailp sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5.6 uA, 1.5 times the 4/2 bias diode at a lower drain voltage
 xtailn sn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xtailp
 
 * INPUT PAIR

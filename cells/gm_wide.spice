@@ -23,7 +23,7 @@ xinn outp inn sn sn sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.5
 * TRIODE DEGENERATION
 * Gates on the inputs, so each side's degeneration follows the gate drive of
 * its own input device and offsets part of the pair's compression.
-xdegp sp inp mid sp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ five times the unit's resistance, Gm = 7.5 uS
+xdegp sp inp mid sp sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ about six times the unit's resistance, Gm = 7.8 uS at tt
 xdegn sn inn mid sn sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ matches xdegp
 
 * CASCODED LOADS
