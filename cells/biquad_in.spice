@@ -15,9 +15,9 @@ xgm3 clp cln outn outp vcm vbp en vdda vss gm
 * pfet_01v8_lvt in inversion, gate on the node and channel on vdda, so that
 * C holds over process and f0 follows the bias resistor alone. Each node's
 * device is trimmed for the gate load that the node already carries.
-xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ C = 24 pF a node less the next stage's gates
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ smaller than CL by about section B's ten gm1 gates on this node
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=94 l=20 ad=27.26 as=27.26 pd=188.58 ps=188.58 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=158.8 l=20 ad=46.052 as=46.052 pd=318.18 ps=318.18 $ CL = C, less gm3's gates
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=158.8 l=20 ad=46.052 as=46.052 pd=318.18 ps=318.18 $ 3,180 um2, f0 = 194 kHz and Q = 0.99 at tt with C
 xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=158.8 l=20 ad=46.052 as=46.052 pd=318.18 ps=318.18 $ matches xclp
 
 * WIRE LOADS

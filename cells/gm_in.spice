@@ -11,7 +11,7 @@ xpdcas ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * TAILS
 * One tail on each source of the pair, as the triode degeneration needs.
-xtailp sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 24 uA a side, gm near its weak-inversion limit
+xtailp sp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 21 uA a side at tt, gm near its weak-inversion limit
 xtailn sn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xtailp
 
 * INPUT PAIR
@@ -34,7 +34,7 @@ xcasp outp ncas xp vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128
 xcasn outn ncas xn vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xcasp
 xloadp xp nref vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four unit loads, near the same density
 xloadn xn nref vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches xloadp
-xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common-mode share, 6 uA of 0 to 12 uA
+xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ common-mode share, 6.3 uA at tt of 0 to 12 uA
 xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xsinkp
 
 * LOAD REFERENCE
@@ -42,13 +42,13 @@ xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 
 * and the loads copy it at their own drain voltage.
 xrefp nref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA, wide enough to track the tails over corners
 xrefc nref ncas nrx vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ scaled cascode
-xrefn nrx nref vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ scaled load, 1 uA gives 18 uA in each load
+xrefn nrx nref vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=8 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ scaled load, 1 uA gives 14.7 uA in each load at tt
 
 * CASCODE GATE
 * The lower device sits in triode under the same gate, so the loads keep
 * about their saturation voltage over the corners.
 xcbp ncas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
-xcbt ncas ncas cbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at its current density
+xcbt ncas ncas cbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ denser than the cascodes, sets their gate at 0.84 V to 0.88 V over the corners
 xcbb cbx ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the loads' drain voltage
 
 * COMMON-MODE FEEDBACK

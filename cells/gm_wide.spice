@@ -33,7 +33,7 @@ xcasp outp ncas xp vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58
 xcasn outn ncas xn vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xcasp
 xloadp xp nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ large area at high overdrive for offset
 xloadn xn nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xloadp
-xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common-mode share, 3 uA of 0 to 6 uA
+xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common-mode share, 3.2 uA at tt of 0 to 6 uA
 xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xsinkp
 
 * LOAD REFERENCE
@@ -41,13 +41,13 @@ xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 p
 * and the loads copy it at their own drain voltage.
 xrefp nref vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA, wide enough to track the tails over corners
 xrefc nref ncas nrx vss sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ scaled cascode
-xrefn nrx nref vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=8 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ scaled load, 1 uA gives 3.7 uA in each load
+xrefn nrx nref vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=8 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ scaled load, 1 uA gives 4.0 uA in each load at tt
 
 * CASCODE GATE
 * The lower device sits in triode under the same gate, so the loads keep
 * about their saturation voltage over the corners.
 xcbp ncas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
-xcbt ncas ncas cbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode replica at its current density
+xcbt ncas ncas cbx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ denser than the cascodes, sets their gate at 0.84 V to 0.88 V over the corners
 xcbb cbx ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the loads' drain voltage
 
 * COMMON-MODE FEEDBACK

@@ -6,11 +6,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Tails short by a third.** A pfet switch in series with the tail sources (4/0.5) dropped 30 mV at 15 uA, and the tails, which run near weak inversion, lost a third of their current (4.0 uA for 6 uA). We removed the series switch. The bias cell pulls vbp to vdda in power-down, which turns every mirror off, and the nfet gates are held low by small pull-downs.
 - **Narrow mirrors copy the wrong current.** A pfet_01v8 of W = 1 um, L = 2 um under vbp carried 1.5 uA against 1.0 uA scaled from the 4/2 diode, and the ratio moved by 8% over the corners. The fixed part of each load then exceeded the tail and the output common mode fell to 0.06 V. References now use W/L = 3/6 devices, whose ratio to the tails moves by 3% over the corners, and the load reference is a cascoded diode at the loads' own drain voltage.
-- **Common-mode loop out of range.** With the common-mode sinks at a tenth of the load current, the loop could not absorb the spread between the fixed load and the tail, and the output common mode sat 70 mV to 90 mV low at slow_cold. The sinks now carry about half of each side's current (3 uA of 0 to 6 uA) from a 1:3 mirror, and the sensing pairs are wide and short (8/1), which brought the error within 23 mV at every corner (gm bench).
-- **The unit compresses too much for section B's full swing.** The triode-degenerated pair runs near weak inversion at 6 uA a side, where the triode devices have little gate drive too. The unit's Gm falls by 2.4% at 127 mV at tt and by 4.6% at slow_cold (gm bench). gm_wide has five times the degeneration and 7.2 uA a side, and gives 0.93% at tt but 2.1% at slow_cold. Only gm_wide takes section B's full swing.
-- **Compression of gm_wide at slow_cold, first attempt.** gm_wide (7.2 uA a side, 24/8 pair, 1.3/1 triode devices) gives 0.78% at tt but 2.13% at slow_cold in the section bench. In the gm bench at slow_cold we tried a 10 uA tail (1.73%, tail margin 0.035 V), a 12/8 pair (1.40%, tail margin -0.023 V) and both with a 16/8 pair (1.08%, tail margin -0.013 V). Every variant that comes near 1% takes the tail out of saturation with the inputs at vcm + 0.1 V, so none was taken. The row stays open.
+- **Common-mode loop out of range.** With the common-mode sinks at a tenth of the load current, the loop could not absorb the spread between the fixed load and the tail, and the output common mode sat 70 mV to 90 mV low at slow_cold. The sinks now carry about half of each side's current (2.7 uA at tt, of 0 to 6 uA) from a 1:3 mirror, and the sensing pairs are wide and short (8/1), which brought the error within 23 mV for the unit, 36 mV for gm_wide and 45 mV for gm_in over the five corners (gm bench).
+- **The unit compresses too much for section B's full swing.** The triode-degenerated pair runs near weak inversion at 5.6 uA a side, where the triode devices have little gate drive too. The unit's Gm falls by 2.4% at 127 mV at tt and by 4.6% at slow_cold (gm bench). gm_wide has about six times the degeneration and 7.2 uA a side, and gives 0.93% at tt but 2.1% at slow_cold. Only gm_wide takes section B's full swing.
+- **Compression of gm_wide at slow_cold, first attempt.** gm_wide (7.2 uA a side, 24/8 pair, 1.3/1 triode devices) gives 0.78% at tt but 2.13% at slow_cold in the section bench. In the gm bench at slow_cold we tried tails of W = 10 um (1.73%, tail margin 0.035 V), a 12/8 pair (1.40%, tail margin -0.023 V) and W = 10 um tails with a 16/8 pair (1.08%, tail margin -0.013 V). The loads were not re-trimmed for these variants, which does not enter the Gm read with the outputs held, but moves the output common mode. Every variant that comes near 1% takes the tail out of saturation with the inputs at vcm + 0.1 V, so none was taken. The row stays open.
 - **Compression of gm_wide at slow_cold, second attempt.** With the triode devices' gates crossed (each driven from the other side's input) the wide cell gave 2.21% at slow_cold and 1.05% at tt in the gm bench, worse than the direct drive (2.14% and 0.93%). In near-weak inversion neither drive linearises the pair enough. The direct drive stays.
-- **gm_in at its weak-inversion limit.** A 30 uA tail gave at most 110 uS, because Gm here is half the per-side gm and the pair was already in weak inversion. gm_in now has 24 uA a side, a 400/2 pair and light degeneration (149 uS at tt, ten times the unit within 1%). Its ratio to the unit moves from 9.3 at slow_cold to 11.7 at fast_hot, because gm_in is a regular-Vt pair in deep weak inversion and the unit is an lvt pair nearer moderate inversion.
+- **gm_in at its weak-inversion limit.** Tails of W = 15 um gave at most 110 uS, because Gm here is half the per-side gm and the pair was already in weak inversion. gm_in now has 21 uA a side at tt (24/2 tails), a 400/2 pair and light degeneration (149 uS at tt, ten times the unit within 1%). Its ratio to the unit moves from 8.9 at slow_cold to 11.3 at fast_hot, because gm_in is a regular-Vt pair in deep weak inversion and the unit is an lvt pair nearer moderate inversion.
 
 ## Sections
 
