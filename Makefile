@@ -2,12 +2,22 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cuechop.toml
 CORNER ?= tt
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean
+.PHONY: all chain bench unit signoff test plots clean layout layout-plot
 
-all: build/sequencer.vvp
+all: build/sequencer.vvp layout
 
 include mk/sequencer.mk
+
+# SECTION B LAYOUT
+# The script takes under a second, so it runs on every make.
+layout:
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/biquad.py build/gds/biquad.gds
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/biquad.gds doc/biquad_layout.png
 
 # MAIN JOB
 chain: all

@@ -256,7 +256,8 @@ def capacitors(name, a, b, size, count):
 
 # TOP CELL
 # Two rows of cells face a channel of met2 buses; the upper row is mirrored.
-# The upper row is shifted so that its pin trunks never meet the lower ones.
+# The upper row is shifted until its pin drops never meet those of the lower
+# row.
 
 def main(path):
     gm = transconductor("gm", UNIT)
@@ -279,20 +280,33 @@ def main(path):
     channel_high = channel_low + 1.0 + len(buses) * 0.8 + 0.5
     drops = {net: [] for net in buses}
 
-    def place(row, mirror, shift):
+    def place(row, mirror, shift, drops):
         x = shift
         for (ref, width, height, pins), mapping in row:
-            if mirror:
-                top.insert(db.CellInstArray(ref.cell_index(), db.Trans(db.Trans.M0, grid(x), grid(channel_high + height))))
-            else:
-                top.insert(db.CellInstArray(ref.cell_index(), db.Trans(grid(x), grid(channel_low - height))))
+            if drops is not None:
+                if mirror:
+                    trans = db.Trans(db.Trans.M0, grid(x), grid(channel_high + height))
+                else:
+                    trans = db.Trans(grid(x), grid(channel_low - height))
+                top.insert(db.CellInstArray(ref.cell_index(), trans))
             for port, px in pins.items():
                 net = mapping[port] if mapping else port
-                drops[net].append((x + px, mirror))
+                yield net, x + px
             x += width + 2.0
 
-    place(lower, False, 0.0)
-    place(upper, True, 5.0)
+    def clash(shift):
+        lower_drops = list(place(lower, False, 0.0, None))
+        for net, x in place(upper, True, shift, None):
+            for other, x_low in lower_drops:
+                if abs(x - x_low) < STRAP + 0.2 and bus_y[net] - bus_y[other] < STRAP + 0.2:
+                    return True
+        return False
+
+    shift = next(s for s in [k * 0.5 for k in range(200)] if not clash(s))
+    for net, x in place(lower, False, 0.0, True):
+        drops[net].append((x, False))
+    for net, x in place(upper, True, shift, True):
+        drops[net].append((x, True))
     for net, points in drops.items():
         y = bus_y[net]
         for x, mirror in points:
