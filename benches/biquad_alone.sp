@@ -1,0 +1,47 @@
+biquad_alone: section B by itself, driven from vcm and loaded by the range mux, demodulator and low-pass
+
+.include cells/lowpass.spice
+
+* SUPPLIES AND BIAS
+vvdda vdda 0 dc {vdd}
+vvddd vddd 0 dc {vddd}
+xbias vddd vbp vcm vdda 0 bias
+cwire_vbp vbp 0 150f
+
+* INPUT
+* A differential source on vcm through 10 kOhm on each side.
+vsp srcp vcm dc 0 ac 0.5
+vsn vcm srcn dc 0 ac 0.5
+rsp srcp inp 10k
+rsn srcn inn 10k
+
+* SECTION B
+xsb inp inn sbp sbn vcm vbp vddd vdda 0 biquad
+cwire_sbp sbp 0 5f
+cwire_sbn sbn 0 5f
+
+* LOAD AS IN THE CHANNEL
+* High range with the phases held straight, section A's side of the mux on vcm.
+vph1 ph1 0 dc {vddd}
+vph1b ph1b 0 dc 0
+vph2 ph2 0 dc 0
+vph2b ph2b 0 dc {vddd}
+xmux vcm vcm sbp sbn muxp muxn vddd vdda 0 range_mux
+xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
+xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
+
+.control
+save inp inn sbp sbn
+ac dec 200 10k 10meg
+let gain = db((v(sbp) - v(sbn)) / (v(inp) - v(inn)))
+
+* CENTRE AND Q FROM THE HALF-POWER POINTS
+meas ac peak_db max gain
+let edge = peak_db - 3.0103
+meas ac low when gain=edge rise=1
+meas ac high when gain=edge fall=1
+let f0_khz = sqrt(low * high) / 1e3
+let q = sqrt(low * high) / (high - low)
+print peak_db f0_khz q
+.endc
+.end
