@@ -33,11 +33,4 @@ xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ matches xcp
 xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ CL = 2C, twice the area
 xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ matches xclp
-
-* WIRE LOADS
-* Section B's output runs past fourteen cells.
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
-cwire_clp clp vss 15f
-cwire_cln cln vss 15f
 .ends biquad
