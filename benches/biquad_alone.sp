@@ -1,5 +1,9 @@
 biquad_alone: section B by itself, driven from vcm and loaded by the range mux, demodulator and low-pass
 
+.include cells/bias.spice
+.include cells/range_mux.spice
+.include cells/demodulator.spice
+.include cells/lpf_ota.spice
 .include cells/lowpass.spice
 
 * SUPPLIES AND BIAS
