@@ -5,7 +5,9 @@ import klayout.db as db
 
 # DEVICE SIZES
 # W and L in um, one line for each device or matched pair of cells/gm.spice and
-# cells/gm_wide.spice. Pairs give the W of one side.
+# cells/gm_wide.spice. Pairs give the W of one side. Each tail is one finger of
+# its full width, because two fingers of half the width take another model bin
+# and carry 15% more current than the schematic's device.
 UNIT = {
     "tail": (6, 2), "input": (24, 8), "degeneration": (8, 1),
     "cascode": (16, 1), "load": (16, 8), "sink": (6, 4), "cm_diode": (2, 4),
@@ -213,7 +215,6 @@ def transconductor(name, s):
     wl, ll = half("load", 2), s["load"][1]
     ws, ls = half("sink", 2), s["sink"][1]
     wc, lc = half("cascode", 4), s["cascode"][1]
-    wt, lt = half("tail", 2), s["tail"][1]
     wi, li = half("input", 4), s["input"][1]
     wd, ld = s["degeneration"]
     degeneration = [(wd / 4, ld, "sp inp mid inp sp")] if wd >= 1.68 else [(wd / 2, ld, "sp inp mid")]
@@ -234,7 +235,7 @@ def transconductor(name, s):
                           (*s["pulldown"], "ncm enb vss enb ncas")]),
          Row("plvt", "cmsp", [(wm, lm, "vss outp cmsp vcm ncm vcm cmsp outp vss")]),
          Row("plvt", "cmsn", [(wm, lm, "vss outn cmsn vcm ncm vcm cmsn outn vss")])],
-        [Row("p", "vdda", [(wt, lt, "sp vbp vdda vbp sn vbp vdda vbp sp"), (*s["ref_top"], "nref vbp vdda"),
+        [Row("p", "vdda", [(*s["tail"], "sp vbp vdda vbp sn"), (*s["ref_top"], "nref vbp vdda"),
                            (*s["bias_top"], "vdda vbp ncas"), (*s["cm_tail"], "cmsp vbp vdda vbp cmsn"),
                            (*s["inverter_p"], "vdda en enb")])],
         [side_a, side_b],
