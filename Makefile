@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/cuechop.toml
+LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -33,9 +34,11 @@ unit:
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(LAYOUT_CONFIG)
 
 test: all unit
 	@echo "=== signoff/pending"; cat signoff/pending
+	$(SIGNOFF) run $(LAYOUT_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

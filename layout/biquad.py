@@ -245,7 +245,7 @@ def transconductor(name, s):
 
 
 def capacitors(name, a, b, size, count):
-    """count tiers of eight fingers, each tier in common centroid."""
+    # Tiers of eight fingers, each in common centroid
     w, l = size
     tiers = []
     for k in range(count):
@@ -256,9 +256,9 @@ def capacitors(name, a, b, size, count):
 
 
 # TOP CELL
-# Two rows of cells face a channel of met2 buses; the upper row is mirrored.
-# The upper row is shifted until its pin drops never meet those of the lower
-# row.
+# Two rows of cells face a channel of met2 buses, and the upper row is
+# mirrored. The upper row is shifted until its pin drops never meet those of
+# the lower row.
 
 def main(path):
     gm = transconductor("gm", UNIT)
@@ -281,10 +281,10 @@ def main(path):
     channel_high = channel_low + 1.0 + len(buses) * 0.8 + 0.5
     drops = {net: [] for net in buses}
 
-    def place(row, mirror, shift, drops):
+    def place(row, mirror, shift, insert):
         x = shift
         for (ref, width, height, pins), mapping in row:
-            if drops is not None:
+            if insert:
                 if mirror:
                     trans = db.Trans(db.Trans.M0, grid(x), grid(channel_high + height))
                 else:
@@ -296,14 +296,14 @@ def main(path):
             x += width + 2.0
 
     def clash(shift):
-        lower_drops = list(place(lower, False, 0.0, None))
-        for net, x in place(upper, True, shift, None):
+        lower_drops = list(place(lower, False, 0.0, False))
+        for net, x in place(upper, True, shift, False):
             for other, x_low in lower_drops:
                 if abs(x - x_low) < STRAP + 0.2 and bus_y[net] - bus_y[other] < STRAP + 0.2:
                     return True
         return False
 
-    shift = next(s for s in [k * 0.5 for k in range(200)] if not clash(s))
+    shift = next(k * 0.5 for k in range(200) if not clash(k * 0.5))
     for net, x in place(lower, False, 0.0, True):
         drops[net].append((x, False))
     for net, x in place(upper, True, shift, True):
