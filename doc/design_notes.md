@@ -35,3 +35,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Phase gap measured coarsely.** With a fixed maximum step the gap was off by up to 1 ns. The switch benches use trtol=1 with a 10 ns step, which matches a 0.1 ns step within 0.02 ns.
 - **Switch pfets with no channel.** With the detector at 0 V to 0.1 V and the demodulator at vcm, the pfets of the transmission gates carry at most 0.1% of the current. The range mux lost its pfets. The modulator and demodulator keep theirs for their opposing overlap charge, which lowers the modulator's residual by 5% to 10% (switches bench).
 - **Light loads in the first logic probe.** It loaded the modulator with 50 fF and each phase line with 30 fF, against 0.5 pF of gm_in's gates and about 300 um of wire with the demodulator. The probe now carries the real loads.
+
+## Layout of section B
+
+- **Diffusion too far from a tap.** Magic flagged LU.2 and LU.3 where the rows had taps only at their ends. Every row now has a tap strip along its top, joined to the end taps, and the capacitor fingers are 13 um wide.
+- **Ports shorted to the substrate.** Some pin drops of the mirrored upper row of cells landed on drops of the lower row in the shared met2 channel. The script shifts the upper row until no drop meets another.
+- **Extracted Gm 8.5% high.** Each tail had been drawn as two fingers of half the width, which fall in another model bin and carry 15% more current, so the extracted unit's Gm was 8.5% above the schematic (11% for gm_wide) and f0 4.6% high. Each tail is now one finger of its full width, and the extracted Gm is within 0.3% (unit) and 0.9% (gm_wide) of the schematic. The other split devices were compared only through Gm, not through their own operating points.
+- **Wire load underestimated.** The extraction gives about 1.1 pF on each of outp and outn, where the schematic carried an estimate of 40 fF, because sixteen cells hang on a bus nearly 0.9 mm long. clp and cln carry about 0.66 pF each. The extracted section's f0 is 3% under the schematic's (190.5 kHz against 196.3 kHz at tt, biquad_alone bench), which brings it within 0.1 kHz of section A's in the ac bench.
