@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuechop.toml
 CORNER ?= tt
 
-.PHONY: all chain bench unit signoff test plots clean
+.PHONY: all chain bench unit signoff test plots clean crossings
 
 all: build/sequencer.vvp
 
@@ -30,3 +30,7 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# CROSSINGS (outside CI, about half an hour on two cores)
+crossings: all
+	$(PYTHON) mk/crossings.py
