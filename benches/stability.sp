@@ -126,45 +126,14 @@ alter @iinju[acmag] = 1
 ac dec 40 10m 100meg
 let ti = i(vinju) / (1 - i(vinju))
 let tu = ({$vplotu}.tv * ti - 1) / ({$vplotu}.tv + ti + 2)
-let tl = {$tplotl}.tl
+set tplotu = $curplot
 alter @iinju[acmag] = 0
 
-* Margins from the unwrapped phase. The loop gain is real and positive at DC,
-* so the phase lag from DC is minus the continuous phase.
-let gain_load = db(tl)
-let gain_noload = db(tu)
-let lag_load = -180 / pi * cph(tl)
-let lag_noload = -180 / pi * cph(tu)
-let dc_gain_load_db = gain_load[0]
-let dc_gain_noload_db = gain_noload[0]
-let lag_start_load_deg = lag_load[0]
-let lag_start_noload_deg = lag_noload[0]
-meas ac ugf_load when gain_load=0 fall=1
-meas ac ugf_noload when gain_noload=0 fall=1
-meas ac lag_ugf_load find lag_load at=ugf_load
-meas ac lag_ugf_noload find lag_noload at=ugf_noload
-let pm_load_deg = 180 - lag_ugf_load
-let pm_noload_deg = 180 - lag_ugf_noload
-let ugf_load_khz = ugf_load / 1e3
-let ugf_noload_khz = ugf_noload / 1e3
-let lpf_pm_deg = pm_load_deg
-if pm_noload_deg lt pm_load_deg
-  let lpf_pm_deg = pm_noload_deg
-end
-
-* The sweep must start where the loop still has almost no lag. If it does
-* not, the margin counts from the wrong origin and is reported as a miss.
-if abs(lag_start_load_deg) gt 5
-  let lpf_pm_deg = 0
-end
-if abs(lag_start_noload_deg) gt 5
-  let lpf_pm_deg = 0
-end
-print dc_gain_load_db dc_gain_noload_db lag_start_load_deg lag_start_noload_deg
-print pm_load_deg pm_noload_deg ugf_load_khz ugf_noload_khz lpf_pm_deg
-* SECTION COMMON-MODE MARGINS
+* SECTION COMMON-MODE LOOPS
+* Swept over the same points as the low-pass loops, so that all six loop
+* gains share one plot.
 alter @vcmtest[acmag] = 1
-ac dec 40 100 100meg
+ac dec 40 10m 100meg
 let ha = (v(sap) + v(san)) / 2 / v(vcms)
 let hal = (v(xsa.clp) + v(xsa.cln)) / 2 / v(vcms)
 let hb = (v(sbp) + v(sbn)) / 2 / v(vcms)
@@ -173,59 +142,87 @@ let ta = ha / (1 - ha)
 let tal = hal / (1 - hal)
 let tb = hb / (1 - hb)
 let tbl = hbl / (1 - hbl)
-let ga = db(ta)
-let gal = db(tal)
-let gb = db(tb)
-let gbl = db(tbl)
-let laga = -180 / pi * cph(ta)
-let lagal = -180 / pi * cph(tal)
-let lagb = -180 / pi * cph(tb)
-let lagbl = -180 / pi * cph(tbl)
-meas ac cm_ugf_a when ga=0 fall=1
-meas ac cm_ugf_a_cl when gal=0 fall=1
-meas ac cm_ugf_b when gb=0 fall=1
-meas ac cm_ugf_b_cl when gbl=0 fall=1
-meas ac cm_lag_a find laga at=cm_ugf_a
-meas ac cm_lag_a_cl find lagal at=cm_ugf_a_cl
-meas ac cm_lag_b find lagb at=cm_ugf_b
-meas ac cm_lag_b_cl find lagbl at=cm_ugf_b_cl
-let cmfb_pm_a_deg = 180 - cm_lag_a
-let cmfb_pm_a_cl_deg = 180 - cm_lag_a_cl
-let cmfb_pm_b_deg = 180 - cm_lag_b
-let cmfb_pm_b_cl_deg = 180 - cm_lag_b_cl
-let cm_dc_gain_a_db = ga[0]
-let cm_dc_gain_b_db = gb[0]
-let cm_ugf_a_khz = cm_ugf_a / 1e3
-let cm_ugf_b_khz = cm_ugf_b / 1e3
-let cm_ugf_a_cl_khz = cm_ugf_a_cl / 1e3
-let cm_ugf_b_cl_khz = cm_ugf_b_cl / 1e3
-let cmfb_pm_deg = cmfb_pm_a_deg
-if cmfb_pm_a_cl_deg lt cmfb_pm_deg
-  let cmfb_pm_deg = cmfb_pm_a_cl_deg
+let tl = {$tplotl}.tl
+let tu = {$tplotu}.tu
+
+* MARGINS
+* Each margin is 180 degrees less the lag from DC to the first crossover. The
+* lag is summed from the phase of each point's ratio to the one before, so
+* no whole turn is ever guessed. A loop that is not real and positive at the
+* first point, moves more than 30 degrees between points before crossover,
+* or never crosses 0 dB stops the run with an error and prints no margin.
+let f = real(frequency)
+let n = length(f)
+let phase_lost = 0
+foreach loop tl tu ta tal tb tbl
+  let t = {$loop}
+  let gain = db(t)
+  let dc_gain_{$loop}_db = gain[0]
+  let lag_start = -180 / pi * ph(t[0])
+  let lag_start_{$loop}_deg = lag_start
+  let ugf_{$loop}_khz = 0
+  let lag_ugf_{$loop}_deg = 0
+  let lag = lag_start
+  let step_max = 0
+  let crossed = 0
+  let k = 1
+  while k lt n
+    if crossed eq 0
+      let step = -180 / pi * ph(t[k] / t[k - 1])
+      if abs(step) gt step_max
+        let step_max = abs(step)
+      end
+      if gain[k] lt 0
+        let part = gain[k - 1] / (gain[k - 1] - gain[k])
+        let ugf_{$loop}_khz = 10 ^ (log10(f[k - 1]) + part * (log10(f[k]) - log10(f[k - 1]))) / 1e3
+        let lag_ugf_{$loop}_deg = lag + part * step
+        let crossed = 1
+      end
+      let lag = lag + step
+    end
+    let k = k + 1
+  end
+  let step_max_{$loop}_deg = step_max
+  let pm_{$loop}_deg = 180 - lag_ugf_{$loop}_deg
+  if gain[0] le 0
+    echo "Error: loop gain $loop starts below 0 dB"
+    let phase_lost = 1
+  end
+  if crossed eq 0
+    echo "Error: loop gain $loop does not cross 0 dB in the sweep"
+    let phase_lost = 1
+  end
+  if abs(lag_start) gt 5
+    echo "Error: loop gain $loop is not real and positive at the first point"
+    let phase_lost = 1
+  end
+  if step_max gt 30
+    echo "Error: the phase of loop gain $loop cannot be followed, it moves more than 30 degrees between points"
+    let phase_lost = 1
+  end
 end
-if cmfb_pm_b_deg lt cmfb_pm_deg
-  let cmfb_pm_deg = cmfb_pm_b_deg
+
+print dc_gain_tl_db dc_gain_tu_db dc_gain_ta_db dc_gain_tal_db dc_gain_tb_db dc_gain_tbl_db
+print lag_start_tl_deg lag_start_tu_deg lag_start_ta_deg lag_start_tal_deg lag_start_tb_deg lag_start_tbl_deg
+print step_max_tl_deg step_max_tu_deg step_max_ta_deg step_max_tal_deg step_max_tb_deg step_max_tbl_deg
+print ugf_tl_khz ugf_tu_khz ugf_ta_khz ugf_tal_khz ugf_tb_khz ugf_tbl_khz
+print lag_ugf_tl_deg lag_ugf_tu_deg lag_ugf_ta_deg lag_ugf_tal_deg lag_ugf_tb_deg lag_ugf_tbl_deg
+if phase_lost ne 0
+  echo "Error: a phase margin cannot be measured, none is printed"
+  quit 1
 end
-if cmfb_pm_b_cl_deg lt cmfb_pm_deg
-  let cmfb_pm_deg = cmfb_pm_b_cl_deg
-end
-let cm_lag_start_a = laga[0]
-let cm_lag_start_a_cl = lagal[0]
-let cm_lag_start_b = lagb[0]
-let cm_lag_start_b_cl = lagbl[0]
-if abs(cm_lag_start_a) gt 5
-  let cmfb_pm_deg = 0
-end
-if abs(cm_lag_start_a_cl) gt 5
-  let cmfb_pm_deg = 0
-end
-if abs(cm_lag_start_b) gt 5
-  let cmfb_pm_deg = 0
-end
-if abs(cm_lag_start_b_cl) gt 5
-  let cmfb_pm_deg = 0
-end
-print cm_dc_gain_a_db cm_dc_gain_b_db cm_lag_start_a cm_lag_start_a_cl cm_lag_start_b cm_lag_start_b_cl cm_ugf_a_khz cm_ugf_a_cl_khz cm_ugf_b_khz cm_ugf_b_cl_khz
+
+* Loaded and unloaded low-pass loops, then section A's and B's output and CL
+* nodes.
+let pm_load_deg = pm_tl_deg
+let pm_noload_deg = pm_tu_deg
+let lpf_pm_deg = min(pm_tl_deg, pm_tu_deg)
+let cmfb_pm_a_deg = pm_ta_deg
+let cmfb_pm_a_cl_deg = pm_tal_deg
+let cmfb_pm_b_deg = pm_tb_deg
+let cmfb_pm_b_cl_deg = pm_tbl_deg
+let cmfb_pm_deg = min(min(pm_ta_deg, pm_tal_deg), min(pm_tb_deg, pm_tbl_deg))
+print pm_load_deg pm_noload_deg lpf_pm_deg
 print cmfb_pm_a_deg cmfb_pm_a_cl_deg cmfb_pm_b_deg cmfb_pm_b_cl_deg cmfb_pm_deg
 .endc
 
