@@ -82,6 +82,19 @@ let infetd = abs(@m.xrd.xn1p.msky130_fd_pr__nfet_01v8[id])
 let pfet_share_vcm_pct = 100 * ipfetd / (ipfetd + infetd)
 print ron_mod_0v_ohm ron_mod_100mv_ohm ron_dem_ohm ron_mux_a_ohm ron_mux_b_ohm pfet_share_100mv_pct pfet_share_vcm_pct
 
+* MODULATOR PFET AT THE DETECTOR'S 0 V
+* Gate low (its on phase), source and drain at 0 V, well at vddd. The
+* capacitances are the intrinsic ones, without overlap.
+let pfet_vgs_0v_v = @m.xr0.xp1p.msky130_fd_pr__pfet_01v8[vgs]
+let pfet_vth_0v_v = abs(@m.xr0.xp1p.msky130_fd_pr__pfet_01v8[vth])
+let pfet_id_0v_pa = 1e12 * abs(@m.xr0.xp1p.msky130_fd_pr__pfet_01v8[id])
+let nfet_id_0v_na = 1e9 * abs(@m.xr0.xn1p.msky130_fd_pr__nfet_01v8[id])
+let pfet_cgs_0v_ff = 1e15 * abs(@m.xr0.xp1p.msky130_fd_pr__pfet_01v8[cgs])
+let pfet_cgd_0v_ff = 1e15 * abs(@m.xr0.xp1p.msky130_fd_pr__pfet_01v8[cgd])
+let nfet_cgs_0v_ff = 1e15 * abs(@m.xr0.xn1p.msky130_fd_pr__nfet_01v8[cgs])
+let nfet_cgd_0v_ff = 1e15 * abs(@m.xr0.xn1p.msky130_fd_pr__nfet_01v8[cgd])
+print pfet_vgs_0v_v pfet_vth_0v_v pfet_id_0v_pa nfet_id_0v_na pfet_cgs_0v_ff pfet_cgd_0v_ff nfet_cgs_0v_ff nfet_cgd_0v_ff
+
 save ph1 ph2 en modp modn modqp modqn vvclk#branch
 * Tight truncation error rather than a fine fixed step: it resolves the
 * sub-ns phase edges and the injection spikes at a tenth of the cost.
