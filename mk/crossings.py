@@ -1,5 +1,3 @@
-"""Run each block's shortest bench at the crossing corners and write doc/crossings.md."""
-
 import argparse
 import concurrent.futures
 import math
@@ -140,6 +138,7 @@ def write_report(corners, rows, benches, results):
         "",
         "The locked corners pair slow process with the low supply and high passives, and fast process with the high supply and low passives.",
         "These runs cross those pairings within the specification's ranges (1.62 V to 1.98 V, -20 C to 85 C).",
+        "slow_cold_rc_typ differs from the locked slow_cold only in its typical passives.",
         "Every run is a schematic run of one bench at one corner through signoff sim, two at a time.",
         "A figure that feeds a row is judged against that row's limit, and a miss is marked MISS.",
         "A run that crashed, printed nothing or reported an error is marked FAILED with its reason.",
@@ -221,7 +220,7 @@ def write_report(corners, rows, benches, results):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossing corners and write the crossings table.")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, at most 2")
     parser.add_argument("--bench", action="append", help="rerun only these benches and report the others from their last run")
     arguments = parser.parse_args()

@@ -18,11 +18,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Section A's Q of 1.19.** Section B's ten gm1 inputs add about 10 pF to section A's output node, which raised C over CL. Section A's output capacitor is smaller than its CL capacitor to make up for the gate load (ac bench: Q of 0.99 at tt).
 
 - **Section bench replicas pulled vcm.** The wide-cell replicas that read the Gm at the section's own swing had their outputs held at the bias cell's vcm. Their common-mode current flowed into the divider and moved vcm from 0.47 V to 0.59 V at tt and to 0.28 V at slow_cold, which made the first compression figures wrong (1.73% at slow_cold). The holds now sit on a separate copy of vcm.
+- **f0 outside its own row at the crossings.** At a fixed bias resistor the sections' f0 moves with process the other way from the resistor's corners: ss gives about 13% more than ff, and -20 C about 4% more than 85 C. The locked corners pair ss with res high and ff with res low, so the two partly cancel there (177.6 kHz to 217.6 kHz). The crossings add them, from 157.0 kHz (ff, res and cap high, 1.98 V, 85 C) to 247.7 kHz (ss, res and cap low, 1.62 V, -20 C) against 165 kHz to 233 kHz (ac bench). f0 follows the units' Gm within 1.5% over these corners (gm bench), so the cause is that the unit's triode-degenerated lvt pair does not hold its Gm to 1/R of the constant-gm core's regular pfets. A core that regulates a replica of the unit's Gm would fix it. Not mended, the row stays open at the crossings.
+- **High-range gain low at ff with res high.** At 157 kHz each section is about 26 degrees off at 200 kHz, and the demodulator keeps only the in-phase part of the fundamental, which costs about 4 dB beside the 1.7 dB of magnitude. The offset bench gives 31.0 dB without mismatch at ff, res and cap high, 1.98 V and 85 C, and 26.7 dB and 29.3 dB over two mismatch samples (27.1 dB and 30.7 dB at -20 C), against 30 dB. It has the same cause as the f0 spread and stays open with it.
 
 ## Low-pass
 
 - **The stability bench measured the wrong loop.** Opening the loop at the OTA's inverting input left the positive path through C1 closed. That path has a gain of about 16 near fc, so the opened circuit had right-half-plane poles and the phase climbed about 250 degrees before crossover; the 72 degrees first reported came only from a wrapping formula. The loop is now opened between the OTA output and the section output, and measured with voltage and current injection, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone read 94 degrees at fast_cold against the true 70 degrees, because the OTA's output impedance is comparable to the 20 pF load at 400 kHz.
 - **106 uA in power-down.** A pfet pulled the OTA's second-stage gate to vdda, which forward-biased the drain junction of the input device into its floating well. The pair then conducted into the mirror. An nfet now holds the gate at vss, which turns the output device off, and a second nfet holds the output at vss (37 nA for both OTAs at fast_hot).
+- **Margins read from a phase of uncertain turn.** The bench took its margins from ngspice's continuous phase, which guesses a whole turn wherever two points differ by more than 180 degrees, and printed a margin of 0 as a plain miss when the sweep did not start near zero lag. The common-mode sweep started at 100 Hz. Each margin is now 180 degrees less the lag summed from DC, point by point, from the phase of each point's ratio to the one before. The common-mode loops are now swept from 10 mHz like the low-pass loops. A loop that is not real and positive at the first point, moves more than 30 degrees between points or never crosses 0 dB stops the run with an error. At tt the margins are unchanged (72.6 degrees loaded, 92.1 unloaded, 68.3 for the worst common-mode loop), with at most 1.7 degrees between points.
 
 ## Bias
 
@@ -34,4 +37,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Clock driver leakage at fast_hot.** With en low the driver drew 0.32 uA, from the regular-Vt pfets of the phase drivers (95 nA each). High-Vt pfets brought it to 53 nA (switches bench).
 - **Phase gap measured coarsely.** With a fixed maximum step the gap was off by up to 1 ns. The switch benches use trtol=1 with a 10 ns step, which matches a 0.1 ns step within 0.02 ns.
 - **Switch pfets with no channel.** With the detector at 0 V to 0.1 V and the demodulator at vcm, the pfets of the transmission gates carry at most 0.1% of the current. The range mux lost its pfets. The modulator and demodulator keep theirs for their opposing overlap charge, which lowers the modulator's residual by 5% to 10% (switches bench).
+- **Modulator pfet said to cancel the nfet's charge.** At the detector's 0 V the pfet's gate-source voltage is 0 against a threshold of 0.73 V to 1.05 V over the five corners, its current is below 0.04 pA and its intrinsic gate capacitance to source and drain below 0.01 fF (0.15 fF to 0.21 fF for the nfet). It has no channel charge to cancel the nfet's with. Only its overlap, switched by ph1b, opposes the nfet's overlap feedthrough, and the residual falls from 1.06 uV to 1.01 uV at slow_cold and from 1.90 uV to 1.71 uV at fast_hot (switches bench, pfet gates driven against held high). The cell's comment now says so.
 - **Light loads in the first logic probe.** It loaded the modulator with 50 fF and each phase line with 30 fF, against 0.5 pF of gm_in's gates and about 300 um of wire with the demodulator. The probe now carries the real loads.
