@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout layout-plot
+.PHONY: all chain bench unit signoff test plots clean layout layout-plot crossings
 
 all: build/sequencer.vvp layout
 
@@ -43,3 +43,7 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# CROSSINGS (outside CI, about half an hour on two cores)
+crossings: all
+	$(PYTHON) mk/crossings.py
