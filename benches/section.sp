@@ -50,25 +50,143 @@ xrepd dop don rdop rdon vcm vbp vddd vdda 0 gm_wide
 vhdp rdop hold 0
 vhdn rdon hold 0
 
+* SMALL-SIGNAL REPLICA AT THE SECTION'S OWN COMMON MODE
+* The output common mode of section B sits below vcm at the cold corners, and
+* Gm moves with its input common mode. This replica separates that shift from
+* the compression. Its input level is set from the operating point.
+vrcm rcm 0 dc {vcmv}
+vrcp rcp rcm dc 0 sin(0 0.5m {fsig})
+vrcn rcm rcn dc 0 sin(0 0.5m {fsig})
+xrepc rcp rcn rcop rcon hold vbp vddd vdda 0 gm_wide
+vhcp rcop hold 0
+vhcn rcon hold 0
+
+* TAIL REPLICAS
+* Leaf cells outside the section give the tails' saturation voltage, so the
+* margins below use node probes alone inside section B. Their inputs are set
+* to the DC of the instance they stand for after a first operating point.
+vmwp mwp 0 dc {vcmv}
+vmwn mwn 0 dc {vcmv}
+xmw mwp mwn mwop mwon vcm vbp vddd vdda 0 gm_wide
+vhmwp mwop hold 0
+vhmwn mwon hold 0
+vmgp mgp 0 dc {vcmv}
+vmgn mgn 0 dc {vcmv}
+xmg mgp mgn mgop mgon vcm vbp vddd vdda 0 gm
+vhmgp mgop hold 0
+vhmgn mgon hold 0
+vmcp mcp 0 dc {vcmv}
+vmcn mcn 0 dc {vcmv}
+xmc mcp mcn mcop mcon vcm vbp vddd vdda 0 gm
+vhmcp mcop hold 0
+vhmcn mcon hold 0
+
+* WORST-CASE INPUTS
+* Every input on a section node at vcm + 0.1 V, and gm_in's at the top of
+* the detector range, with free outputs on each cell's own loop.
+vwhi whi hold dc 0.1
+xwu whi whi wuop wuon vcm vbp vddd vdda 0 gm
+xww whi whi wwop wwon vcm vbp vddd vdda 0 gm_wide
+vwlo wlo 0 dc 0.1
+xwi wlo wlo wiop wion vcm vbp vddd vdda 0 gm_in
+
 .control
 * TAIL MARGINS ON 6 MV OF INPUT DC
-save @m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vds] @m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vdsat]
+* Drain voltages from section B's own nodes, saturation voltages from the
+* replicas: gm_wide for gm2 and gm4 (inputs on the output node), units for
+* gm1 (inputs on the section input) and gm3 (inputs on the CL node).
 op
-let m4p = abs(@m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm4a.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
-let m4n = abs(@m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm4a.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
-let m3p = abs(@m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm3a.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
-let m3n = abs(@m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdc.xgm3a.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
-let wide_tail_margin_v = m4p
-if m4n lt m4p
+let dc_outp = v(dop)
+let dc_outn = v(don)
+let dc_inp = v(dip)
+let dc_inn = v(din)
+let dc_clp = v(xdc.clp)
+let dc_cln = v(xdc.cln)
+let dc_out_cm = (v(lop) + v(lon)) / 2
+alter vmwp dc = dc_outp
+alter vmwn dc = dc_outn
+alter vmgp dc = dc_inp
+alter vmgn dc = dc_inn
+alter vmcp dc = dc_clp
+alter vmcn dc = dc_cln
+alter vrcm dc = dc_out_cm
+op
+let sat_wp = abs(@m.xmw.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_wn = abs(@m.xmw.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_gp = abs(@m.xmg.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_gn = abs(@m.xmg.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_cp = abs(@m.xmc.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_cn = abs(@m.xmc.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+let m2p = v(vdda) - v(xdc.xgm2a.sp) - sat_wp
+let m2n = v(vdda) - v(xdc.xgm2a.sn) - sat_wn
+let m4p = v(vdda) - v(xdc.xgm4a.sp) - sat_wp
+let m4n = v(vdda) - v(xdc.xgm4a.sn) - sat_wn
+let m1p = v(vdda) - v(xdc.xgm1a.sp) - sat_gp
+let m1n = v(vdda) - v(xdc.xgm1a.sn) - sat_gn
+let m3p = v(vdda) - v(xdc.xgm3a.sp) - sat_cp
+let m3n = v(vdda) - v(xdc.xgm3a.sn) - sat_cn
+let wide_tail_margin_v = m2p
+if m2n lt wide_tail_margin_v
+  let wide_tail_margin_v = m2n
+end
+if m4p lt wide_tail_margin_v
+  let wide_tail_margin_v = m4p
+end
+if m4n lt wide_tail_margin_v
   let wide_tail_margin_v = m4n
 end
-let unit_tail_margin_v = m3p
-if m3n lt m3p
+let unit_tail_margin_v = m1p
+if m1n lt unit_tail_margin_v
+  let unit_tail_margin_v = m1n
+end
+if m3p lt unit_tail_margin_v
+  let unit_tail_margin_v = m3p
+end
+if m3n lt unit_tail_margin_v
   let unit_tail_margin_v = m3n
 end
-print wide_tail_margin_v unit_tail_margin_v
 
-save lop lon sop son dop don xdc.clp xdc.cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn)
+* REPLICA CHECK
+* Each replica's own tail voltage against the instance it stands for.
+let wide_replica_error_mv = 1e3 * (v(xmw.sp) - v(xdc.xgm4a.sp))
+let unit_replica_error_mv = 1e3 * (v(xmc.sp) - v(xdc.xgm3a.sp))
+let out_cm_mv = (v(lop) + v(lon) - 2 * v(vcm)) / 2 * 1e3
+print wide_tail_margin_v unit_tail_margin_v wide_replica_error_mv unit_replica_error_mv out_cm_mv
+
+* EVERY TAIL MIRROR AT THE WORST-CASE INPUTS
+let unit_tail_worst_v = abs(@m.xwu.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwu.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xwu.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwu.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt unit_tail_worst_v
+  let unit_tail_worst_v = other
+end
+let unit_cmfb_tail_worst_v = abs(@m.xwu.xcmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwu.xcmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xwu.xcmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwu.xcmtn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt unit_cmfb_tail_worst_v
+  let unit_cmfb_tail_worst_v = other
+end
+let wide_tail_worst_v = abs(@m.xww.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xww.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xww.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xww.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt wide_tail_worst_v
+  let wide_tail_worst_v = other
+end
+let wide_cmfb_tail_worst_v = abs(@m.xww.xcmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xww.xcmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xww.xcmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xww.xcmtn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt wide_cmfb_tail_worst_v
+  let wide_cmfb_tail_worst_v = other
+end
+let in_tail_worst_v = abs(@m.xwi.xtailp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwi.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xwi.xtailn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwi.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt in_tail_worst_v
+  let in_tail_worst_v = other
+end
+let in_cmfb_tail_worst_v = abs(@m.xwi.xcmtp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwi.xcmtp.msky130_fd_pr__pfet_01v8[vdsat])
+let other = abs(@m.xwi.xcmtn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xwi.xcmtn.msky130_fd_pr__pfet_01v8[vdsat])
+if other lt in_cmfb_tail_worst_v
+  let in_cmfb_tail_worst_v = other
+end
+print unit_tail_worst_v unit_cmfb_tail_worst_v wide_tail_worst_v wide_cmfb_tail_worst_v in_tail_worst_v in_cmfb_tail_worst_v
+
+save lop lon sop son dop don xdc.clp xdc.cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn) i(vhcp) i(vhcn)
 tran 20n 60u
 let tstart = 40u
 let tstop = 60u
@@ -108,11 +226,14 @@ let id = (i(vhdp) - i(vhdn)) / 2
 let ilsin = il * sine
 let ilcos = il * cosine
 let issin = is * sine
+let ic = (i(vhcp) - i(vhcn)) / 2
+let icsin = ic * sine
 let idsin = id * sine
 let idcos = id * cosine
 meas tran ils integ ilsin from=tstart to=tstop
 meas tran ilc integ ilcos from=tstart to=tstop
 meas tran iss integ issin from=tstart to=tstop
+meas tran ics integ icsin from=tstart to=tstop
 meas tran ids integ idsin from=tstart to=tstop
 meas tran idc integ idcos from=tstart to=tstop
 let gm_small = 2 / span * iss / 1m
@@ -121,9 +242,11 @@ let gm_dc_case = sqrt(ids^2 + idc^2) / sqrt(ads^2 + adc^2)
 let gm_compression_pct = 100 * (1 - gm_large / gm_small)
 let gm_compression_dc_pct = 100 * (1 - gm_dc_case / gm_small)
 let gm_small_us = gm_small * 1e6
+let gm_small_at_cm = 2 / span * ics / 1m
+let gm_compression_at_cm_pct = 100 * (1 - gm_large / gm_small_at_cm)
 meas tran clp_mean avg v(xdc.clp) from=tstart to=tstop
 meas tran cln_mean avg v(xdc.cln) from=tstart to=tstop
 let cl_dc_mv = (clp_mean - cln_mean) * 1e3
-print out_large_mv gain_small gain_large gain_change_pct gain_change_dc_pct gm_small_us gm_compression_pct gm_compression_dc_pct cl_dc_mv
+print out_large_mv gain_small gain_large gain_change_pct gain_change_dc_pct gm_small_us gm_compression_pct gm_compression_dc_pct gm_compression_at_cm_pct cl_dc_mv
 .endc
 .end
