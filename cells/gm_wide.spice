@@ -33,7 +33,7 @@ xcasp outp ncas xp vss sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58
 xcasn outn ncas xn vss sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches xcasp
 xloadp xp nref vss vss sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ large area at high overdrive for offset
 xloadn xn nref vss vss sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches xloadp
-xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common-mode share, 3.2 uA at tt of 0 to 6 uA
+xsinkp xp ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ common-mode share, about 4 uA at tt of 0 to 6 uA
 xsinkn xn ncm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xsinkp
 
 * LOAD REFERENCE
