@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The unit compresses too much for section B's full swing.** The triode-degenerated pair runs near weak inversion at 5.6 uA a side, where the triode devices have little gate drive too. The unit's Gm falls by 2.4% at 127 mV at tt and by 4.6% at slow_cold (gm bench). gm_wide has about six times the degeneration and 7.2 uA a side, and gives 0.93% at tt but 2.1% at slow_cold. Only gm_wide takes section B's full swing.
 - **Compression of gm_wide at slow_cold, first attempt.** gm_wide (7.2 uA a side, 24/8 pair, 1.3/1 triode devices) gives 0.78% at tt but 2.13% at slow_cold in the section bench. In the gm bench at slow_cold we tried tails of W = 10 um (1.73%, tail margin 0.035 V), a 12/8 pair (1.40%, tail margin -0.023 V) and W = 10 um tails with a 16/8 pair (1.08%, tail margin -0.013 V). The loads were not re-trimmed for these variants, which does not enter the Gm read with the outputs held, but moves the output common mode. Every variant that comes near 1% takes the tail out of saturation with the inputs at vcm + 0.1 V, so none was taken. The row stays open.
 - **Compression of gm_wide at slow_cold, second attempt.** With the triode devices' gates crossed (each driven from the other side's input) the wide cell gave 2.21% at slow_cold and 1.05% at tt in the gm bench, worse than the direct drive (2.14% and 0.93%). In near-weak inversion neither drive linearises the pair enough. The direct drive stays.
-- **Compression of gm_wide at slow_cold, third attempt.** With a 40 kOhm to 80 kOhm poly resistor in place of the triode devices, the pair alone compresses by 0.2% or less at slow_cold, so the triode devices are the cause. They share the pair's source-gate voltage, sat near their own threshold at 1/1.3 um and saw about 60 mV of drain swing each. More current per side at the same Gm helped little while they stayed there. We made them 0.42/0.44 um, whose short-channel threshold leaves them more gate drive, raised the tails to 11/2 (9.8 uA a side at tt) and set the pair to 27.5/8, which is 19 mV denser and leaves the tail 0.041 V of margin at vcm + 0.1 V at slow_cold (0.059 V before). The loads (22/8 under 22/1 cascodes, 5.8 uA fixed part) keep the unit's current density. In the section bench gm_compression_pct went from 0.78% to 0.18% at tt and from 2.13% to 1.53% at slow_cold, so the row still misses there. Part of the rest is not compression: section B's output sits 17 mV below vcm at slow_cold, the new cell's Gm falls by about 0.4% per 20 mV of lower input common mode (the tail nears triode at high common mode), and the bench's small-signal replica sits at vcm. Against a replica at the section's own common mode the figure is 1.18%. The cell costs about 20 uA more at tt, and its Gm moves more over the corners (-19% at slow_hot and +23% at fast_cold from tt in the gm bench, against -11% and +14%), which moves section B's Q to 0.933 at fast_hot in the ac bench.
+- **Compression of gm_wide at slow_cold, third attempt.** With a 40 kOhm to 80 kOhm poly resistor in place of the triode devices, the pair alone compresses by 0.2% or less at slow_cold, so the triode devices are the cause. They share the pair's source-gate voltage, sat near their own threshold at 1/1.3 um and saw about 60 mV of drain swing each. More current per side at the same Gm helped little while they stayed there. We made them 0.42/0.44 um, whose short-channel threshold leaves them more gate drive, raised the tails to 11/2 (9.8 uA a side at tt) and set the pair to 27.5/8, which is 19 mV denser and leaves the tail 0.041 V of margin at vcm + 0.1 V at slow_cold (0.059 V before). The loads (22/8 under 22/1 cascodes, 5.8 uA fixed part) keep the unit's current density. In the section bench gm_compression_pct went from 0.78% to 0.18% at tt and from 2.13% to 1.53% at slow_cold, so the row still misses there. Part of the rest is not compression: section B's output sits 17 mV below vcm at slow_cold, the new cell's Gm falls by about 0.4% per 20 mV of lower input common mode (the tail nears triode at high common mode), and the bench's small-signal replica sits at vcm. Against a replica at the section's own common mode the figure is 1.18%. The cell costs about 20 uA more at tt, and its Gm moves more over the corners (-19% at slow_hot and +23% at fast_cold from tt in the gm bench, against -11% and +14%), which moves section B's Q to 0.933 at fast_hot in the ac bench. We did not take this variant. It still misses, it leaves 5.9 uA of the 400 uA budget and 0.042 V of tail margin at slow_cold, its minimum-size triode devices match poorly, and its wider Gm spread would widen the f0 misses at the crossings. gm_wide keeps its earlier sizes, which give 2.13% at slow_cold. The freeing of tail headroom by a bias line with less overdrive, which touches every mirror, was not tried.
 - **gm_in at its weak-inversion limit.** Tails of W = 15 um gave at most 110 uS, because Gm here is half the per-side gm and the pair was already in weak inversion. gm_in now has 21 uA a side at tt (24/2 tails), a 400/2 pair and light degeneration (149 uS at tt, ten times the unit within 1%). Its ratio to the unit moves from 8.9 at slow_cold to 11.3 at fast_hot, because gm_in is a regular-Vt pair in deep weak inversion and the unit is an lvt pair nearer moderate inversion.
 
 ## Sections
