@@ -125,6 +125,14 @@ def number(value):
     return "nan" if not math.isfinite(value) else f"{value:.4g}"
 
 
+def section_view():
+    config = tomllib.loads(Path("signoff/cuechop.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if "biquad" in drawn:
+        return "section B from its extracted layout and every other block from its schematic"
+    return "every block from its schematic"
+
+
 def write_report(corners, rows, benches, results):
     names = [corner["name"] for corner in corners]
     rows_by_figure = {}
@@ -139,7 +147,7 @@ def write_report(corners, rows, benches, results):
         "The locked corners pair slow process with the low supply and high passives, and fast process with the high supply and low passives.",
         "These runs cross those pairings within the specification's ranges (1.62 V to 1.98 V, -20 C to 85 C).",
         "slow_cold_rc_typ differs from the locked slow_cold only in its typical passives.",
-        "Every run is a schematic run of one bench at one corner through signoff sim, two at a time.",
+        f"Every run is one bench at one corner through signoff sim, two at a time, with {section_view()}.",
         "A figure that feeds a row is judged against that row's limit, and a miss is marked MISS.",
         "A run that crashed, printed nothing or reported an error is marked FAILED with its reason.",
         "",
