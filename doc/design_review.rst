@@ -71,9 +71,9 @@ The plan was reviewed before the circuits were designed, and again after a check
      - The unit's Gm compression at 127 mV stayed above 1% at 15 uS and 6 uA a side, its output resistance and offset missed the plan, and its tail left no margin at slow_cold.
      - the compression row fails
      - gm2 and gm4 of section B are each two gm_wide cells; longer loads and pair; the cascode gate comes from a branch inside each cell that tracks the loads; the pair's wells are tied to their sources.
-     - section bench (row gm_compression), gm bench (margins, output resistance)
+     - section bench (row gm_compression; the saturation margin of every tail mirror at vcm + 0.1 V at slow_cold, gm_in's included), gm bench (margins, output resistance); still missed at slow_cold, listed in signoff/pending with three recorded attempts
    * - R13
      - At slow_cold and 1.62 V, section B's CL node with signal and 3 sigma DC left the lvt pairs' tails out of saturation. At a low-range full scale of 10 mV, section A's units carried 127 mV.
      - section B's gain and phase move in some parts; low range misses its full scale
      - Section B's gyrator scaled (CL = 2C, gm3 = 2 gm4); low-range full scale of 5 mV, measured with section B clipping.
-     - section bench with 6 mV of DC at its input; row gain_low
+     - section bench at every corner with 6 mV of DC at section B's input, printing the compression and each tail's margin (node probes on the extracted section, saturation voltages from replica cells); row gain_low
