@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Start-up bench against the wrong load.** The first bench loaded vbp with 80 copies of an 8/2 device (640 uA, twice the channel) on a separate supply, took the ramp time against the cell's own final current with the 90% point fixed, and took power-down current right after the operating point. It now loads vbp with 90 copies of the 4/2 device on the cell's own supply, measures the ramp against the current found after an enable edge from the measured 90% point, and takes power-down after the core has run and been shut down.
 - **Units' Gm off 1/R over process, and the resistor's own spread.** The crossings put f0 at 157.0 kHz to 247.7 kHz (Sections). Two causes were found with a scratch deck of the bias with one unit and one gm_wide (.op and .ac), which the project does not keep. The core's gm device is the regular 4/2 pfet of the bias line, while the units' pair is an lvt 24/8 pfet with its well on its source, and their gm/Id part over process (7.5 against 7.1 at ss, 8.1 against 6.8 at ff), so the unit's Gm times the core's R is 8.2% higher at ss than at ff. Beside that, the kit widens res_high_po with the poly CD of the fet corner, so the core's resistor spans 21.3 kOhm (ss, res low, -20 C) to 32.0 kOhm (ff, res high, 85 C) at the crossings, -19% and +22% from tt, against the f0 row's -15% and +20%. A Gm that followed 1/R exactly would still give about 161 kHz and 244 kHz there.
-- **Bias core with lvt replicas, tried and not yet taken.** A core whose gm devices are lvt 12/8 pfets with their wells on their sources, at half the pair's current density and K = 2, with vbp made by the 4/2 diode on a third branch, matched the pair's gm/Id within 0.5% at thirteen corners. In block runs on the schematic section B (ac, startup, stability at the five corners; chain and offset with 30 samples at tt) every row held, f0 came to 166.2 kHz to 231.3 kHz at the six crossings and the high-range gain to 31.6 dB and 35.5 dB over two samples at ff with res and cap high. It holds the crossings only because Gm R also rises 4.5% from 1.62 V to 1.98 V and the crossings pair ss with 1.62 V and ff with 1.98 V. With the supply crossed the other way f0 is 237.7 kHz (ss, 1.98 V, res low, -20 C) and 162.2 kHz (ff, 1.62 V, res high, 85 C). A K = 4 first cut left 164.1 kHz and 233.5 kHz. The core costs 1.6 uA and raised the noise at slow_hot from 32.3 to 33.3 nV/rtHz. It is kept on the branch bias-lvt-core, because it has not been through the whole sign-off with the extracted section. Since the resistor alone spans more than the row, a tuning of the sections against the 200 kHz clock would be the lasting fix.
+- **Bias core with lvt replicas, tried and not yet taken.** A core whose gm devices are lvt 12/8 pfets with their wells on their sources, at half the pair's current density and K = 2, with vbp made by the 4/2 diode on a third branch, matched the pair's gm/Id within 0.5% at thirteen corners. In block runs on the schematic section B (ac, startup, stability at the five corners; chain and offset with 30 samples at tt) every binding row held, f0 came to 166.2 kHz to 231.3 kHz at the six crossings and the high-range gain to 31.6 dB and 35.5 dB over two samples at ff with res and cap high. It holds the crossings only because Gm R also rises 4.5% from 1.62 V to 1.98 V and the crossings pair ss with 1.62 V and ff with 1.98 V. With the supply crossed the other way f0 is 237.7 kHz (ss, 1.98 V, res low, -20 C) and 162.2 kHz (ff, 1.62 V, res high, 85 C). A K = 4 first cut left 164.1 kHz and 233.5 kHz. The core costs 1.6 uA and raised the noise at slow_hot from 32.3 to 33.3 nV/rtHz. It is kept on the branch bias-lvt-core, because it has not been through the whole sign-off with the extracted section. Since the resistor alone spans more than the row, a tuning of the sections against the 200 kHz clock would be the lasting fix.
 
 ## Clock driver and switches
 
