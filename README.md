@@ -16,33 +16,41 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; no layout is drawn yet. They were made by `bash .ci/run` in a fresh clone of commit 0734346 on 2026-12-22, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (15.5 minutes on 8 cores).
+The figures below were made by `bash .ci/run` in a fresh clone of commit ad8251e on 2026-12-22, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (80 minutes on 8 cores). In every bench that holds section B, the section is its extracted layout (Magic, capacitance only) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
-| Figure | Limit | Least | Greatest | Worst corner | Status |
-|---|---|---|---|---|---|
-| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 35.52 | 38.24 | slow_hot | met |
-| High-range DC gain at typical (dB) | 30 to 40 | 37.68 | 37.68 | tt | met |
-| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 17.15 | 19.26 | slow_cold | met |
-| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 37.81 | 41.11 | fast_cold | met |
-| Centre frequency of the AC amplifier (kHz) | 165 to 233 (own) | 177.6 | 217.6 | slow_hot | met |
-| Q of section A, section B | at least 0.9 (own) | 0.971, 0.957 | 0.995, 0.991 | slow_cold, fast_hot | met |
-| Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.4 | 32.3 | slow_hot | met, stretch missed |
-| Input offset over 30 samples (uV) | within 250 | -42.0 | 40.3 | tt sample 10 | met |
-| High-range gain over 30 samples (dB) | 30 to 40 (own) | 36.26 | 38.07 | tt | met |
-| Settling to 1% after enable (us) | at most 400 (stretch 200) | 193.6 | 311.6 | slow_hot | met, stretch missed |
-| Active supply current (uA) | at most 400 at tt | 373.8 | 373.8 | tt | met |
-| Power-down supply current (uA) | at most 2 | 0.0033 | 0.083 | fast_hot | met |
-| Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | met |
-| Common-mode loop phase margin, worst node (deg) | at least 45 | 66.4 | 75.7 | slow_cold | met |
-| Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | met |
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.15 | 2.13 | slow_cold | missed, listed |
-| Model agreement, sequencer bench and flow | | | | | not built |
+| Figure | Limit | Least | Greatest | Worst corner | View | Status |
+|---|---|---|---|---|---|---|
+| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 34.63 | 38.03 | slow_hot | B extracted | met |
+| High-range DC gain at typical (dB) | 30 to 40 | 37.26 | 37.26 | tt | B extracted | met |
+| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 16.92 | 19.22 | fast_hot | B extracted | met |
+| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 38.31 | 41.47 | fast_cold | B extracted | met |
+| Centre frequency of the AC amplifier (kHz) | 165 to 233 (own) | 172.5 | 213.1 | slow_hot | B extracted | met |
+| Q of section A, section B | at least 0.9 (own) | 0.982, 0.955 | 1.008, 1.001 | slow_cold, fast_hot | B extracted | met |
+| Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.4 | 32.3 | slow_hot | B extracted | met, stretch missed |
+| Input offset over 30 samples (uV) | within 250 | -54.4 | 36.3 | tt sample 19 | B extracted | met |
+| High-range gain over 30 samples (dB) | 30 to 40 (own) | 35.53 | 37.85 | tt | B extracted | met |
+| Settling to 1% after enable (us) | at most 400 (stretch 200) | 191.3 | 331.6 | slow_hot | B extracted | met, stretch missed |
+| Active supply current (uA) | at most 400 at tt | 373.7 | 373.7 | tt | B extracted | met |
+| Power-down supply current (uA) | at most 2 | 0.0040 | 0.084 | fast_hot | B extracted | met |
+| Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | schematic | met |
+| Common-mode loop phase margin, worst node (deg) | at least 45 | 69.3 | 83.0 | slow_cold | schematic | met |
+| Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | schematic | met |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | | 2.13 | slow_cold | schematic | missed, listed |
+| Section B alone, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.951 | 208.5, 1.002 | slow_cold, fast_hot | extracted | met |
+| Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
+| Model agreement, sequencer bench and flow | | | | | | not built |
+
+The compression figure did not come out of that run: the section bench then probed nets inside section B that the extracted netlist does not keep. 2.13% is from `signoff sim signoff/cuechop.toml section --corner slow_cold` on the schematic section B on the same day. The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
+
+Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
+
+![Section B's layout](doc/biquad_layout.png)
 
 signoff/pending lists every row that is not met and every part that is not built yet, with its reason.
 
 ## Set-up
 
-    bash .ci/run      # installs what the tests use, builds, runs the unit tests and signoff run
+    bash .ci/run      # installs what the tests use, builds, runs the unit tests and signoff run on both configurations
     make chain        # the main job: the whole channel with the sequencer at typical
 
 `signoff` is a tool the project needs; it is installed on our machines and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -54,6 +62,8 @@ signoff/pending lists every row that is not met and every part that is not built
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | benches/ | ngspice decks, one a bench, and the chain's measurement script |
 | rtl/ | the wake-up sequencer |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws section B (`make layout` writes build/gds/biquad.gds) and its plot script |
+| mk/ | make fragments, and the crossings' configuration and generator |
+| signoff/ | the channel's configuration with its locked limits, section B's layout configuration, and the pending list |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, the crossings table and the layout plot |
