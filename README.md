@@ -35,12 +35,12 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit ad8251e
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | schematic | met |
 | Common-mode loop phase margin, worst node (deg) | at least 45 | 69.3 | 83.0 | slow_cold | schematic | met |
 | Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | schematic | met |
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | | 2.13 | slow_cold | schematic | missed, listed |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | | 1.88 | slow_cold | B extracted | missed, listed |
 | Section B alone, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.951 | 208.5, 1.002 | slow_cold, fast_hot | extracted | met |
 | Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
 | Model agreement, sequencer bench and flow | | | | | | not built |
 
-The compression figure did not come out of that run: the section bench then probed nets inside section B that the extracted netlist does not keep. 2.13% is from `signoff sim signoff/cuechop.toml section --corner slow_cold` on the schematic section B on the same day. The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
+The compression figure did not come out of that run, because the section bench then probed nets inside section B that the extracted netlist does not keep. After the bench was mended, `signoff sim signoff/cuechop.toml section --corner slow_cold` gave 1.88% with the extracted section (2.13% with its schematic); the other corners of the mended bench have not been run on the extracted section. The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
 
 Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
 

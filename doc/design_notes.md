@@ -51,4 +51,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Ports shorted to the substrate.** Some pin drops of the mirrored upper row of cells landed on drops of the lower row in the shared met2 channel. The script shifts the upper row until no drop meets another.
 - **Extracted Gm 8.5% high.** Each tail had been drawn as two fingers of half the width, which fall in another model bin and carry 15% more current, so the extracted unit's Gm was 8.5% above the schematic (11% for gm_wide) and f0 4.6% high. Each tail is now one finger of its full width, and the extracted Gm is within 0.3% (unit) and 0.9% (gm_wide) of the schematic. The other split devices were compared only through Gm, not through their own operating points.
 - **Wire load underestimated.** The extraction gives about 1.1 pF on each of outp and outn, where the schematic carried an estimate of 40 fF, because sixteen cells hang on a bus nearly 0.9 mm long. clp and cln carry about 0.66 pF each. The extracted section's f0 is 3% under the schematic's (190.5 kHz against 196.3 kHz at tt, biquad_alone bench), which brings it within 0.1 kHz of section A's in the ac bench.
+- **Section bench blind on the extracted section.** Its tail margins read the drain voltage of each tail inside section B (v(xdc.xgm2a.sp) and the like). The extracted netlist keeps only the nets labelled in the top cell, so in the first CI run with the drawn section every run of the bench stopped and gm_compression was not measured. The margins now come wholly from the replica cells outside the section, whose tail voltages matched the section's within 0.23 mV on the schematic.
 - **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). Each bench that holds section B runs about three times longer (60 us of the chain at slow_cold took 110 s against 36 s with the schematic section; without the dummies 84 s). The chain's and the section bench's time limits were raised, and CI takes longer than its 30-minute aim. KLU and a coarser maximum step did not help (no gain and 19%). A layout with fewer fingers and rows would cut the cost.
