@@ -76,4 +76,4 @@ The plan was reviewed before the circuits were designed, and again after a check
      - At slow_cold and 1.62 V, section B's CL node with signal and 3 sigma DC left the lvt pairs' tails out of saturation. At a low-range full scale of 10 mV, section A's units carried 127 mV.
      - section B's gain and phase move in some parts; low range misses its full scale
      - Section B's gyrator scaled (CL = 2C, gm3 = 2 gm4); low-range full scale of 5 mV, measured with section B clipping.
-     - section bench at every corner with 6 mV of DC at section B's input, printing the compression and each tail's margin (node probes on the extracted section, saturation voltages from replica cells); row gain_low
+     - section bench at every corner with 6 mV of DC at section B's input, printing the compression and each tail's margin (from replica cells at the section's own DC, since the extracted section keeps only its labelled nets); row gain_low
