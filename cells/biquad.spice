@@ -29,7 +29,7 @@ xgm3b clp cln outn outp vcm vbp en vdda vss gm
 * SECTION CAPACITORS
 * pfet_01v8_lvt in inversion, gate on the node and channel on vdda, as in
 * section A.
-xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ 3,120 um2, trimmed with the node's gates for f0 = 196 kHz at tt
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ 3,120 um2, with the node's gates gives f0 = 196 kHz at tt on the schematic, 190.5 kHz extracted
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ matches xcp
 xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ CL = 2C, twice the area
 xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ matches xclp
