@@ -63,9 +63,9 @@ vhcn rcon hold 0
 
 * TAIL REPLICAS
 * The extracted section keeps only its labelled nets, so leaf cells outside
-* it stand in for its tails. On the schematic section their tail voltages
-* matched the instances' within 0.23 mV at the five corners. Their inputs are set to the DC of the instance
-* they stand for after a first operating point.
+* it stand in for its tails, with their inputs set to the DC of the instance
+* they stand for after a first operating point. On the schematic section at
+* slow_cold their tail voltages matched the instances' within 0.04 mV.
 vmwp mwp 0 dc {vcmv}
 vmwn mwn 0 dc {vcmv}
 xmw mwp mwn mwop mwon vcm vbp vddd vdda 0 gm_wide
@@ -119,8 +119,6 @@ let sat_cp = abs(@m.xmc.xtailp.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_cn = abs(@m.xmc.xtailn.msky130_fd_pr__pfet_01v8[vdsat])
 let m2p = v(vdda) - v(xmw.sp) - sat_wp
 let m2n = v(vdda) - v(xmw.sn) - sat_wn
-let m4p = m2p
-let m4n = m2n
 let m1p = v(vdda) - v(xmg.sp) - sat_gp
 let m1n = v(vdda) - v(xmg.sn) - sat_gn
 let m3p = v(vdda) - v(xmc.sp) - sat_cp
@@ -128,12 +126,6 @@ let m3n = v(vdda) - v(xmc.sn) - sat_cn
 let wide_tail_margin_v = m2p
 if m2n lt wide_tail_margin_v
   let wide_tail_margin_v = m2n
-end
-if m4p lt wide_tail_margin_v
-  let wide_tail_margin_v = m4p
-end
-if m4n lt wide_tail_margin_v
-  let wide_tail_margin_v = m4n
 end
 let unit_tail_margin_v = m1p
 if m1n lt unit_tail_margin_v

@@ -40,9 +40,9 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit ad8251e
 | Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
 | Model agreement, sequencer bench and flow | | | | | | not built |
 
-The compression figure did not come out of that run, because the section bench then probed nets inside section B that the extracted netlist does not keep. After the bench was mended, `signoff sim signoff/cuechop.toml section --corner slow_cold` gave 1.88% with the extracted section (2.13% with its schematic); the other corners of the mended bench have not been run on the extracted section. The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
+The compression figure did not come out of that run, because the section bench then probed nets inside section B that the extracted netlist does not keep. After the bench was mended, `signoff sim signoff/cuechop.toml section --corner slow_cold` gave 1.88% with the extracted section (2.13% with its schematic), and `--corner tt` gave 0.72%; slow_hot, fast_cold and fast_hot of the mended bench have not been run on the extracted section. The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
 
-Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
+Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (171,268 um2, about 880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
 
 ![Section B's layout](doc/biquad_layout.png)
 
