@@ -5,9 +5,9 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout layout-plot crossings
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings
 
-all: build/sequencer.vvp layout
+all: build/sequencer.vvp extract
 
 include mk/sequencer.mk
 
@@ -16,6 +16,12 @@ include mk/sequencer.mk
 layout:
 	mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/biquad.py build/gds/biquad.gds
+
+# Magic's extraction, then its fingers merged and its dummies dropped
+# (layout/merge.py), which the benches simulate in about a third of the time.
+extract: layout
+	$(SIGNOFF) extract -D extracted= --out build/extract_log $(LAYOUT_CONFIG) biquad
+	$(PYTHON) layout/merge.py build/extracted/biquad.spice build/extracted/biquad_merged.spice
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/biquad.gds doc/biquad_layout.png

@@ -53,3 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Wire load underestimated.** The extraction gives about 1.1 pF on each of outp and outn, where the schematic carried an estimate of 40 fF, because sixteen cells hang on a bus nearly 0.9 mm long. clp and cln carry about 0.66 pF each. The extracted section's f0 is 3% under the schematic's (190.5 kHz against 196.3 kHz at tt, biquad_alone bench), which brings it within 0.1 kHz of section A's in the ac bench.
 - **Section bench blind on the extracted section.** Its tail margins read the drain voltage of each tail inside section B (v(xdc.xgm2a.sp) and the like). The extracted netlist keeps only the nets labelled in the top cell, so in the first CI run with the drawn section every run of the bench stopped and gm_compression was not measured. The margins now come wholly from the replica cells outside the section, whose tail voltages matched the section's within 0.23 mV on the schematic.
 - **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). Each bench that holds section B runs about three times longer (60 us of the chain at slow_cold took 110 s against 36 s with the schematic section; without the dummies 84 s). The chain's and the section bench's time limits were raised, and CI takes longer than its 30-minute aim. KLU and a coarser maximum step did not help (no gain and 19%). A layout with fewer fingers and rows would cut the cost.
+
+### Benches slowed threefold by the drawn section's fingers
+- What failed: with Magic's netlist of section B (1,322 devices: 952 fingers and 370 dummies, against the schematic's 484), the chain bench took about 42 minutes a corner and the whole CI of ad8251e 80 minutes.
+- Cause: ngspice evaluates every finger and every dummy as its own BSIM4 instance.
+- Fix: layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count (m scales current, charge and noise; mult scales the kit's mismatch sigma as for independent fingers). Every capacitor is kept. Both configurations name the merged netlist as section B's extracted view; lvs still compares Magic's own extraction of the GDS with the schematic. Result: 484 devices; signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 against 177.062 kHz and 0.95127 with Magic's netlist, and the ac bench at tt gave f0_b 190.54 kHz, equal to the CI of ad8251e to the printed digit, in 10 s.
