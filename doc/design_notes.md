@@ -57,4 +57,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ### Benches slowed threefold by the drawn section's fingers
 - What failed: with Magic's netlist of section B (1,322 devices: 952 fingers and 370 dummies, against the schematic's 484), the chain bench took about 42 minutes a corner and the whole CI of ad8251e 80 minutes.
 - Cause: ngspice evaluates every finger and every dummy as its own BSIM4 instance.
-- Fix: layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count (m scales current, charge and noise; mult scales the kit's mismatch sigma as for independent fingers). Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours; ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view; lvs still compares Magic's own extraction of the GDS with the schematic. Result: 484 devices; signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 against 177.062 kHz and 0.95127 with Magic's netlist, and the ac bench at tt gave f0_b 190.54 kHz, equal to the CI of ad8251e to the printed digit, in 10 s.
+- Fix: layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count (m scales current, charge and noise; mult scales the kit's mismatch sigma as for independent fingers). Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours; ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view; lvs still compares Magic's own extraction of the GDS with the schematic. Result: 484 devices; signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 against 177.062 kHz and 0.95127 with Magic's netlist, and the ac bench at tt gave f0_b 190.54 kHz, equal to the CI of ad8251e to the printed digit, in 10 s. The clean CI of ae9112a took 42 minutes against 80, with three other jobs on the machine; every figure without mismatch came out as in the CI of ad8251e, while the 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
