@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings flow
 
 all: build/sequencer.vvp extract
 
@@ -33,6 +33,10 @@ chain: all
 # ONE BENCH AT ONE CORNER (make bench BENCH=ac CORNER=slow_hot)
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# SEQUENCER THROUGH THE STOCK ORFS FLOW (about a minute on two cores)
+flow:
+	flow/run.sh
 
 # TESTS
 unit:
