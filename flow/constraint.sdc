@@ -30,7 +30,8 @@ set_output_delay -clock clk 0 [get_ports ready]
 set_false_path -hold -from $inputs
 
 # RANGE REQUEST TO READY
-# ready falls without the clock while range_request differs from range. The
-# host may read ready one edge of its own clock after it moves range_request,
-# so 5 ns leaves half of a 100 MHz host cycle for its flop and wiring.
+# ready falls without the clock while range_request differs from range, and
+# the host may read it on the next edge of its own clock after it moves
+# range_request. 5 ns is half a cycle of a host clocked at up to 100 MHz,
+# which leaves the other half for the host's own flop and wiring.
 set_max_delay 5 -from [get_ports range_request] -to [get_ports ready]

@@ -1,5 +1,3 @@
-"""Figures of the sequencer's flow run: worst slacks and routing violations."""
-
 import json
 import re
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Stock ORFS flow on the sequencer, then sign-off timing one corner at a time.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

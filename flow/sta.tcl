@@ -1,6 +1,4 @@
-# FLOW_CHECK is setup (slow corner) or hold (fast corner). The other
-# FLOW_* variables are set by flow/run.sh.
-set check $::env(FLOW_CHECK)
+set check $::env(FLOW_CHECK)  ;# setup at the slow corner, hold at the fast one
 set side [dict get {setup max hold min} $check]
 set report $::env(FLOW_REPORT)
 
