@@ -60,6 +60,12 @@ let f0_b_khz = sqrt(low_b * high_b) / 1e3
 let q_a = sqrt(low_a * high_a) / (high_a - low_a)
 let q_b = sqrt(low_b * high_b) / (high_b - low_b)
 let reject_2mhz_db = amp_200k - amp_2m
+* RESPONSE FOR THE DATASHEET PLOTS
+set wr_singlescale
+set wr_vecnames
+let frequency = real(frequency)
+wrdata ac_response.dat amp gain_a gain_b
+
 print peak_db f0_khz f0_a_khz f0_b_khz peak_a_db peak_b_db q_a q_b amp_200k reject_2mhz_db
 .endc
 .end

@@ -62,13 +62,15 @@ rloadn outn vcm 500k
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp outn det enable ready vvdda#branch vvddd#branch
+save outp outn det enable en lpf_rst ready vvdda#branch vvddd#branch
 tran 20n 700u
 let vout = v(outp) - v(outn)
 let vin = v(det)
 let isupply = -(i(vvdda) + i(vvddd))
 let enable = v(enable)
 let ready = v(ready)
-wrdata chain.dat vout vin isupply enable ready
+let en_out = v(en)
+let lpf_rst_out = v(lpf_rst)
+wrdata chain.dat vout vin isupply enable ready en_out lpf_rst_out
 .endc
 .end

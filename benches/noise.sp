@@ -42,5 +42,14 @@ let freq_khz = frequency[1] / 1e3
 let vn_nv = inoise_spectrum[1] * 1e9
 let out_nv = onoise_spectrum[1] * 1e9
 print freq_khz vn_nv out_nv
+
+* SPECTRUM FOR THE DATASHEET PLOTS
+noise v(muxp, muxn) vdet dec 10 10k 10meg
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+let frequency = real(frequency)
+let vn = inoise_spectrum
+wrdata noise_spectrum.dat vn
 .endc
 .end
