@@ -52,9 +52,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Extracted Gm 8.5% high.** Each tail had been drawn as two fingers of half the width, which fall in another model bin and carry 15% more current, so the extracted unit's Gm was 8.5% above the schematic (11% for gm_wide) and f0 4.6% high. Each tail is now one finger of its full width, and the extracted Gm is within 0.3% (unit) and 0.9% (gm_wide) of the schematic. The other split devices were compared only through Gm, not through their own operating points.
 - **Wire load underestimated.** The extraction gives about 1.1 pF on each of outp and outn, where the schematic carried an estimate of 40 fF, because sixteen cells hang on a bus nearly 0.9 mm long. clp and cln carry about 0.66 pF each. The extracted section's f0 is 3% under the schematic's (190.5 kHz against 196.3 kHz at tt, biquad_alone bench), which brings it within 0.1 kHz of section A's in the ac bench.
 - **Section bench blind on the extracted section.** Its tail margins read the drain voltage of each tail inside section B (v(xdc.xgm2a.sp) and the like). The extracted netlist keeps only the nets labelled in the top cell, so in the first CI run with the drawn section every run of the bench stopped and gm_compression was not measured. The margins now come wholly from the replica cells outside the section, whose tail voltages matched the section's within 0.23 mV on the schematic.
-- **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). Each bench that holds section B runs about three times longer (60 us of the chain at slow_cold took 110 s against 36 s with the schematic section; without the dummies 84 s). The chain's and the section bench's time limits were raised, and CI takes longer than its 30-minute aim. KLU and a coarser maximum step did not help (no gain and 19%). A layout with fewer fingers and rows would cut the cost.
+- **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). ngspice evaluates each of them as its own BSIM4 instance, so every bench that holds section B ran about three times longer, and the CI of ad8251e took 80 minutes. KLU and a coarser maximum step did not help (no gain and 19%). We now simulate a merged netlist. layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count. m scales current, charge and noise, and mult scales the kit's mismatch sigma as for independent fingers. Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours, and ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view, while lvs still compares Magic's own extraction of the GDS with the schematic. The merged netlist has 484 devices. signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 with it, against 177.062 kHz and 0.95127 with Magic's netlist. The clean CI of ae9112a took 42 minutes, with three other jobs on the machine, and every figure without mismatch came out as in the CI of ad8251e. The 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
 
-### Benches slowed threefold by the drawn section's fingers
-- What failed: with Magic's netlist of section B (1,322 devices: 952 fingers and 370 dummies, against the schematic's 484), the chain bench took about 42 minutes a corner and the whole CI of ad8251e 80 minutes.
-- Cause: ngspice evaluates every finger and every dummy as its own BSIM4 instance.
-- Fix: layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count (m scales current, charge and noise; mult scales the kit's mismatch sigma as for independent fingers). Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours; ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view; lvs still compares Magic's own extraction of the GDS with the schematic. Result: 484 devices; signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 against 177.062 kHz and 0.95127 with Magic's netlist, and the ac bench at tt gave f0_b 190.54 kHz, equal to the CI of ad8251e to the printed digit, in 10 s. The clean CI of ae9112a took 42 minutes against 80, with three other jobs on the machine; every figure without mismatch came out as in the CI of ad8251e, while the 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
+## Sequencer flow
+
+- **Range request bound swamped by port budgets.** With 1000 ns input and output delays on range_request and ready, the 5 ns max delay between them read -1996 ns of slack, because OpenSTA adds the input delay and subtracts the output delay inside a max-delay check. The two ports now take zero budget against clk, so the max delay alone bounds the path.
+- **False alarms on unconnected pins.** The check for loaded nets without parasitics flagged unconnected pins (the clock load cell's output, the tie cell's LO), whose net OpenSTA returns as NULL. These pins are skipped. With one net cut from the SPEF, the check still fails.
