@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings flow
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow
 
 all: build/sequencer.vvp extract
 
@@ -57,3 +57,12 @@ clean:
 # CROSSINGS (outside CI, about half an hour on two cores)
 crossings: all
 	$(PYTHON) mk/crossings.py
+
+# DATASHEET PLOTS AND TABLES (after a whole `signoff run`; RUN is the tree that ran it)
+RUN ?= .
+
+plots: layout-plot
+	$(PYTHON) mk/plots.py $(RUN)
+
+datasheet:
+	$(PYTHON) mk/datasheet.py $(RUN)
