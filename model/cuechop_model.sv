@@ -12,7 +12,8 @@ module cuechop_model #(
     parameter real FC_LPF_HZ = 6.1e3,      // Sallen-Key low-pass
     parameter real Q_LPF = 0.5,
     parameter real GAIN_LPF = 1.0,
-    parameter real FC_FRONT_HZ = 1.0e9,    // detector and modulator into section A's gates
+    parameter real GAIN_FRONT = 1.0,       // detector and modulator into section A's gates
+    parameter real FC_FRONT_HZ = 1.0e9,
     parameter real F_CHOP_HZ = 200.0e3,
     parameter real SWING_A_V = 1.0,        // differential peak at which each section clips
     parameter real SWING_B_V = 1.0
@@ -31,7 +32,7 @@ module cuechop_model #(
     real f0_a_hz = F0_A_HZ, q_a = Q_A, gain_a = GAIN_A;
     real f0_b_hz = F0_B_HZ, q_b = Q_B, gain_b = GAIN_B;
     real fc_lpf_hz = FC_LPF_HZ, q_lpf = Q_LPF, gain_lpf = GAIN_LPF;
-    real fc_front_hz = FC_FRONT_HZ;
+    real gain_front = GAIN_FRONT, fc_front_hz = FC_FRONT_HZ;
     real swing_a_v = SWING_A_V, swing_b_v = SWING_B_V;
     real step_ns = STEP_NS;
 
@@ -93,6 +94,7 @@ module cuechop_model #(
         void'($value$plusargs("fc_lpf_hz=%f", fc_lpf_hz));
         void'($value$plusargs("q_lpf=%f", q_lpf));
         void'($value$plusargs("gain_lpf=%f", gain_lpf));
+        void'($value$plusargs("gain_front=%f", gain_front));
         void'($value$plusargs("fc_front_hz=%f", fc_front_hz));
         void'($value$plusargs("swing_a_v=%f", swing_a_v));
         void'($value$plusargs("swing_b_v=%f", swing_b_v));
@@ -131,7 +133,7 @@ module cuechop_model #(
             lpf1 <= 0.0; lpf2 <= 0.0; in_l1 <= 0.0; in_l2 <= 0.0;
         end else begin
             // MODULATOR AND FRONT END
-            modulated = vin * chop;
+            modulated = gain_front * vin * chop;
             front = f_b0 * (modulated + front_x1) - f_a1 * front1;
             front_x1 <= modulated; front1 <= front;
 
