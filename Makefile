@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings model-records
 
 all: build/sequencer.vvp extract
 
@@ -53,3 +53,8 @@ clean:
 # CROSSINGS (outside CI, about half an hour on two cores)
 crossings: all
 	$(PYTHON) mk/crossings.py
+
+# MODEL RECORDS (outside CI, about two minutes)
+# Linearity and interferer sweeps of the real-number model at tt.
+model-records:
+	$(PYTHON) mk/model_records.py

@@ -60,7 +60,8 @@ module model_tb;
         end
         $display("model_vout_mean = %.9e", sum / count);
         $display("model_vout_rms = %.9e", $sqrt(sum_squares / count));
-        $display("model_vout_pp = %.9e", high - low);
+        $display("model_vout_min = %.9e", low);
+        $display("model_vout_max = %.9e", high);
         $finish;
     end
 

@@ -3,17 +3,17 @@
 
 module cuechop_model #(
     parameter real STEP_NS = 10.0,         // fixed step of every difference equation
-    parameter real F0_A_HZ = 190.48e3,     // section A
-    parameter real Q_A = 1.0007,
-    parameter real GAIN_A = 10.11,
-    parameter real F0_B_HZ = 190.54e3,     // section B
-    parameter real Q_B = 0.9832,
-    parameter real GAIN_B = 9.24,
-    parameter real FC_LPF_HZ = 6.1e3,      // Sallen-Key low-pass
-    parameter real Q_LPF = 0.5,
-    parameter real GAIN_LPF = 1.0,
-    parameter real GAIN_FRONT = 1.0,       // detector and modulator into section A's gates
-    parameter real FC_FRONT_HZ = 1.0e9,
+    parameter real F0_A_HZ = 190.50e3,     // section A
+    parameter real Q_A = 1.0008,
+    parameter real GAIN_A = 10.111,
+    parameter real F0_B_HZ = 190.58e3,     // section B
+    parameter real Q_B = 0.98315,
+    parameter real GAIN_B = 9.2466,
+    parameter real FC_LPF_HZ = 5.937e3,      // Sallen-Key low-pass
+    parameter real Q_LPF = 0.5136,
+    parameter real GAIN_LPF = 0.99998,
+    parameter real GAIN_FRONT = 0.99973,      // detector and modulator into section A's gates
+    parameter real FC_FRONT_HZ = 7.035e6,
     parameter real F_CHOP_HZ = 200.0e3,
     parameter real SWING_A_V = 1.0,        // differential peak at which each section clips
     parameter real SWING_B_V = 1.0
