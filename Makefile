@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records
 
 all: build/sequencer.vvp extract
 
@@ -66,3 +66,8 @@ plots: layout-plot
 
 datasheet:
 	$(PYTHON) mk/datasheet.py $(RUN)
+
+# MODEL RECORDS (outside CI, about two minutes)
+# Linearity and interferer sweeps of the real-number model at tt.
+model-records:
+	$(PYTHON) mk/model_records.py
