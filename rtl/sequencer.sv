@@ -42,6 +42,9 @@ module sequencer #(
     end
 
     // RANGE AND COUNT
+    // Until en rises, range loads from the first synchronizer stage, so it
+    // reaches the requested value on the edge that raises en and a wake-up in
+    // the high range needs no restart of the count.
     // A range change first drops ready_reg and moves range one edge later, so
     // the gate on ready below never sees the new range with the old ready_reg.
     always_ff @(posedge clk or negedge clear_n) begin
@@ -50,6 +53,8 @@ module sequencer #(
             count     <= '0;
             lpf_rst   <= 1'b1;
             ready_reg <= 1'b0;
+        end else if (!awake) begin
+            range <= request_meta;
         end else if (request_sync != range) begin
             if (ready_reg) begin
                 ready_reg <= 1'b0;
