@@ -70,6 +70,11 @@ module sequencer_tb;
         return error <= bound;
     endfunction
 
+    function automatic real error_pct();
+        real error = 100.0 * (vout - final_value()) / final_value();
+        return error < 0.0 ? -error : error;
+    endfunction
+
     function automatic string output_text();
         return $sformatf("output %.5f mV, final %.5f mV", vout * 1e3, final_value() * 1e3);
     endfunction
@@ -90,10 +95,15 @@ module sequencer_tb;
     // READY MONITOR
     // The output is read 1 ns after ready rises, so a model that moves on
     // the same clock edge does not race the check.
+    real worst_error_pct = 0.0;   // at the rise of ready
+
     always @(posedge ready) begin
         #1;
-        if (ready)
+        if (ready) begin
             check(settled(), {"ready rose with the ", output_text()});
+            if (error_pct() > worst_error_pct)
+                worst_error_pct = error_pct();
+        end
     end
 
     // STATE MONITOR
@@ -337,6 +347,9 @@ module sequencer_tb;
         start_case("end");
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
+        $display("ready_error_pct = %.4f", worst_error_pct);
+        $display("final_low_mv = %.4f", final_low * 1e3);
+        $display("final_high_mv = %.4f", final_high * 1e3);
         $finish;
     end
 
