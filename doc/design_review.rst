@@ -41,12 +41,12 @@ The plan was reviewed before the circuits were designed, and again after a check
      - A sequencer that keeps its count when enable falls raises ready at once on the next wake-up, long before the output settles; with the clock stopped en never fell.
      - ready false, power-down lost
      - A low enable clears the sequencer at once without the clock; its rise passes two flip-flops.
-     - chain bench (ready_margin_us); the sequencer's own bench is not built yet
+     - sequencer bench, row sequencer_bench (two wake-ups, enable dropped at counts 3, 30, 63 and 64, short pulses, rst_n in mid-count, the clock stopped low and high); chain bench (ready_margin_us)
    * - R7
      - A range change while ready is high left ready high while the output moves by 20 dB.
      - ready false
      - A range change drops ready, raises lpf_rst for eight cycles and restarts the count.
-     - logic probe bench; the sequencer's own bench is not built yet
+     - sequencer bench, row sequencer_bench (range changes with ready up and in mid-count, ready held to the model's settled output); logic probe bench
    * - R8
      - The noise budget left out section A's own three units and one of the two modulator switches.
      - margin thinner than stated
@@ -61,7 +61,7 @@ The plan was reviewed before the circuits were designed, and again after a check
      - ready stayed high for 10 to 15 us after a range request, so a read right after it sees the old range's output.
      - ready false after a range request
      - ready falls at once, without the clock, while range_request differs from range, and its register is cleared one edge before range changes.
-     - logic probe bench (ready_drop_ns); the sequencer bench and the flow's constraint are not built yet
+     - sequencer bench, row sequencer_bench (ready read just after the request and after every edge of the change); logic probe bench (ready_drop_ns); the flow's constraint is not built yet
    * - R11
      - The outputs had no stated load, so the low-pass could be simulated nearly unloaded. An ADC input or shared line of 20 pF cuts the OTA's margin.
      - lpf_stability passes on an unrepresentative bench
