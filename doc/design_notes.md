@@ -54,6 +54,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Section bench blind on the extracted section.** Its tail margins read the drain voltage of each tail inside section B (v(xdc.xgm2a.sp) and the like). The extracted netlist keeps only the nets labelled in the top cell, so in the first CI run with the drawn section every run of the bench stopped and gm_compression was not measured. The margins now come wholly from the replica cells outside the section, whose tail voltages matched the section's within 0.23 mV on the schematic.
 - **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). ngspice evaluates each of them as its own BSIM4 instance, so every bench that holds section B ran about three times longer, and the CI of ad8251e took 80 minutes. KLU and a coarser maximum step did not help (no gain and 19%). We now simulate a merged netlist. layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count. m scales current, charge and noise, and mult scales the kit's mismatch sigma as for independent fingers. Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours, and ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view, while lvs still compares Magic's own extraction of the GDS with the schematic. The merged netlist has 484 devices. signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 with it, against 177.062 kHz and 0.95127 with Magic's netlist. The clean CI of ae9112a took 42 minutes, with three other jobs on the machine, and every figure without mismatch came out as in the CI of ad8251e. The 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
 
+## Sequencer
+
+- **High-range wake-up restarted the count.** A low enable cleared range, so a wake-up with the high range requested loaded range through the range-change path one edge after en and restarted the count. lpf_rst and ready then came 5 us later than in the low range (logic probe bench at tt, range2_us 13 and ready2_us 333), and the range mux switched while the channel was starting. While en is low, range now loads from the first synchronizer stage, so it takes the requested value on the edge that raises en (range2_us 8.0, ready2_us 328.0). A change of range while awake still drops ready at once, clears the ready register first, raises lpf_rst for 8 cycles and restarts the count.
+- **Outputs unknown in Icarus with the clear low from time zero.** With rst_n or enable set low at time zero, the asynchronous clear never sees an edge in Icarus, so every flop and output stays x. The gates clear on the level, so this is a simulation effect. A second asynchronous input in the RTL would avoid it, but Yosys with slang refuses two asynchronous loads. Both benches therefore hold every input unknown for the first nanosecond, as before power-up.
+- **$isunknown misread in Icarus.** Inside an automatic function, $isunknown({en, lpf_rst, range, ready}) returned true for the known value 1001 in Icarus 13. The reset test compares the reduction XOR with 1'bx instead.
+
 ## Sequencer flow
 
 - **Range request bound swamped by port budgets.** With 1000 ns input and output delays on range_request and ready, the 5 ns max delay between them read -1996 ns of slack, because OpenSTA adds the input delay and subtracts the output delay inside a max-delay check. The two ports now take zero budget against clk, so the max delay alone bounds the path.
