@@ -18,7 +18,7 @@ PLOT = ROOT / "doc" / "model_records.png"
 
 FULL_SCALE_V = {"high": 1e-3, "low": 5e-3}
 LEVELS = [0.0, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
-OVERRANGE = [1.25, 1.5, 2.0]
+OVERRANGE = [1.5, 2.0, 5.0, 10.0]
 TONE_LEVEL_V = 0.5e-3
 TONE_V = 1e-3
 TONE_HZ = sorted({round(10 ** (4 + step / 10), -1) for step in range(31)} | {200e3, 400e3, 600e3, 1e6, 2e6})
@@ -71,6 +71,7 @@ def linearity_table(rows):
             continue
         gain = vout / level
         deviation = (gain / small[name] - 1) * 100 if name in small else math.nan
+        deviation = 0.0 if abs(deviation) < 5e-4 else deviation
         within = "yes" if abs(deviation) <= LINEARITY_LIMIT_PCT else "MISS"
         if fraction > 1:
             within = f"{within} (over range)"
@@ -147,8 +148,9 @@ def main():
         "# Model records",
         "",
         "These records come from the real-number model in Icarus with its tt parameters, not from transistors.",
-        "The model has no compression below its sections' clipping swings, so its linearity within full scale",
-        "shows only the clipping and the numerics of its difference equations.",
+        "The model has no compression below its sections' clipping swings (1.0 V for section A and 1.2 V for",
+        "section B, differential peak), so its linearity shows only that clipping and the numerics of its",
+        "difference equations. The transistors' compression is not in these records.",
         "",
         "## Linearity",
         "",
@@ -165,8 +167,9 @@ def main():
         f"A sine of {TONE_V * 1e3:g} mV peak (the high range's full scale) is added to a detector level of "
         f"{TONE_LEVEL_V * 1e3:g} mV in the high range.",
         "The error is the output's departure from the run without the interferer over 1 ms, referred to the input.",
-        "Tones near an odd multiple of the chopping frequency fall into the low-pass after demodulation, so they",
-        "give the largest errors.",
+        "A tone below the low-pass corner passes like a detector signal. A tone near an even multiple of the",
+        "chopping frequency is moved onto the sections' centre by the modulator and to DC by the demodulator,",
+        "so it gives the largest errors.",
         "",
         *tone_lines,
         "",

@@ -58,3 +58,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - What failed: with Magic's netlist of section B (1,322 devices: 952 fingers and 370 dummies, against the schematic's 484), the chain bench took about 42 minutes a corner and the whole CI of ad8251e 80 minutes.
 - Cause: ngspice evaluates every finger and every dummy as its own BSIM4 instance.
 - Fix: layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count (m scales current, charge and noise; mult scales the kit's mismatch sigma as for independent fingers). Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours; ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view; lvs still compares Magic's own extraction of the GDS with the schematic. Result: 484 devices; signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 against 177.062 kHz and 0.95127 with Magic's netlist, and the ac bench at tt gave f0_b 190.54 kHz, equal to the CI of ad8251e to the printed digit, in 10 s.
+
+## Model
+
+- **Front-end pole left out.** The first model fed the chopped detector level straight into section A and gave 37.236 dB at tt. The 10 kOhm source and the closed modulator switch into gm_in's gates form a pole at about 7 MHz (6.4 MHz at slow_hot), only 1.6 degrees at 200 kHz, but the sections already lag there by 11 degrees, so it costs 0.6% of the demodulated gain. The model bench now reads the pole and the flat gain from the phase of the modulator's output at 200 kHz, and the model carries them as gain_front and fc_front_hz.
+- **Front pole with no filtering.** A default corner of 1 GHz gave the model NaN, because the pole was prewarped at its own corner, far above the step's Nyquist frequency. It is now prewarped at the chopping frequency.
+- **Section figures lost between analyses.** The section deck printed its figures after its third .ac run, when the first run's vectors were no longer in the current plot, and the bench stopped on the missing figures as it should. Each group is now printed right after its own analysis.
+- **Model 0.27 dB low at fast_cold.** The model gives 37.69 dB and the transistors 37.97 dB (model bench). The sum over the odd harmonics of the transistors' own small-signal responses (front end and both sections from the .ac run, up to 10 MHz) gives 37.74 dB, so about 0.23 dB comes from the transistors' large-signal behaviour at 1 mV and not from the band-pass shape. Section B's measured excess phase at 200 kHz (0.9 degrees beyond the ideal band-pass, 0.2 degrees for section A) accounts for about 0.04 dB and is not modelled. The row holds at every corner, so the rest is not chased further.
+- **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
