@@ -64,3 +64,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Range request bound swamped by port budgets.** With 1000 ns input and output delays on range_request and ready, the 5 ns max delay between them read -1996 ns of slack, because OpenSTA adds the input delay and subtracts the output delay inside a max-delay check. The two ports now take zero budget against clk, so the max delay alone bounds the path.
 - **False alarms on unconnected pins.** The check for loaded nets without parasitics flagged unconnected pins (the clock load cell's output, the tie cell's LO), whose net OpenSTA returns as NULL. These pins are skipped. With one net cut from the SPEF, the check still fails.
+
+## Model
+
+- **Front-end pole left out.** The first model fed the chopped detector level straight into section A and gave 37.236 dB at tt. The 10 kOhm source and the closed modulator switch into gm_in's gates form a pole at about 7 MHz (6.4 MHz at slow_hot), only 1.6 degrees at 200 kHz, but the sections already lag there by 11 degrees, so it costs 0.6% of the demodulated gain. The model bench now reads the pole and the flat gain from the phase of the modulator's output at 200 kHz, and the model carries them as gain_front and fc_front_hz.
+- **Front pole with no filtering.** A default corner of 1 GHz gave the model NaN, because the pole was prewarped at its own corner, far above the step's Nyquist frequency. It is now prewarped at the chopping frequency.
+- **Section figures lost between analyses.** The section deck printed its figures after its third .ac run, when the first run's vectors were no longer in the current plot, and the bench stopped on the missing figures as it should. Each group is now printed right after its own analysis.
+- **Model 0.27 dB low at fast_cold.** The model gives 37.69 dB and the transistors 37.97 dB (model bench). The sum over the odd harmonics of the transistors' own small-signal responses (front end and both sections from the .ac run, up to 10 MHz) gives 37.74 dB, so about 0.23 dB comes from the transistors' large-signal behaviour at 1 mV and not from the band-pass shape. Section B's measured excess phase at 200 kHz (0.9 degrees beyond the ideal band-pass, 0.2 degrees for section A) accounts for about 0.04 dB and is not modelled. The row holds at every corner, so the rest is not chased further.
+- **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
