@@ -38,7 +38,9 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit ae9112a
 | Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.88 | slow_cold | B extracted | missed, listed |
 | Section B alone, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.951 | 208.5, 1.002 | slow_cold, fast_hot | extracted | met |
 | Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
-| Model agreement, sequencer bench and flow | | | | | | not built |
+| Model gain minus transistors' gain (dB) | within 0.5 | -0.27 | 0.09 | fast_cold | model, B extracted | met (signoff sim) |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met (signoff sim) |
+| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.21, 0.097; 0 | | slow, fast | routed | met (signoff sim) |
 
 The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
 
@@ -62,8 +64,10 @@ signoff/pending lists every row that is not met and every part that is not built
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | benches/ | ngspice decks, one a bench, and the chain's measurement script |
 | rtl/ | the wake-up sequencer |
+| model/ | the real-number model of the channel (`make model-records` writes doc/model_records.md) |
+| flow/ | the sequencer's stock OpenROAD flow script, its constraints and its report reader (`make flow`) |
 | layout/ | the klayout.db script that draws section B (`make layout` writes build/gds/biquad.gds) and its plot script |
 | mk/ | make fragments, and the crossings' configuration and generator |
 | signoff/ | the channel's configuration with its locked limits, section B's layout configuration, and the pending list |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | design notes, the design review, the crossings table and the layout plot |
+| doc/ | the datasheet, design notes, the design review, the crossings table, the model's records and the plots |

@@ -109,7 +109,19 @@ With en low the bias pulls its line to vdda, which turns every current mirror of
 
 ## Real-number model
 
-model/cuechop_model.sv models the channel for chip-level simulations. It multiplies the input by the chopping square wave, passes it through one band-pass biquad for each section with its own f0, Q and peak gain, selects the range, demodulates with the same square wave and low-pass filters the result. The phase that the sections give at 200 kHz, and their harmonics, act through the same waveforms. Its parameters come from block runs at the same corner.
+model/cuechop_model.sv models the channel for chip-level simulations, with ports real vin, clk, en, lpf_rst, range and real vout (both differential, in volts). Every 10 ns it multiplies the input by the chopping square wave, passes it through the front-end pole of the detector's source and the modulator, then through one band-pass biquad for each section with its own f0, Q, peak gain and clipping swing. It selects the range, demodulates with the same square wave and applies the two-pole low-pass. The phase that the sections give at 200 kHz, and their harmonics, act through the same waveforms. en low clears every state, and lpf_rst high holds the low-pass and the output at zero.
+
+The defaults are the tt figures. The model bench measures them at each corner from block runs and passes them as plusargs:
+
+| Plusarg | Meaning | tt |
+|---|---|---|
+| +f0_a_hz, +q_a, +gain_a | section A's centre, Q and peak gain | 190.5 kHz, 1.001, 10.11 |
+| +f0_b_hz, +q_b, +gain_b | section B's centre, Q and peak gain | 190.6 kHz, 0.983, 9.25 |
+| +fc_lpf_hz, +q_lpf, +gain_lpf | low-pass corner, Q and DC gain | 5.94 kHz, 0.514, 1.000 |
+| +gain_front, +fc_front_hz | front end's flat gain and pole | 0.9997, 7.03 MHz |
+| +swing_a_v, +swing_b_v | differential peak where each section clips | 1.0 V, 1.2 V |
+
+`make model-records` runs the model for the linearity and interferer records in doc/model_records.md.
 
 ## Plots
 
