@@ -16,7 +16,7 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-The figures below were made by `bash .ci/run` in a fresh clone of commit ae9112a on 2026-12-23, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (42 minutes on 8 cores, which three other jobs shared at the time). In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
+The figures below were made by `bash .ci/run` in a fresh clone of commit 9962f97 on 2026-12-23, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (36 minutes on 8 cores). In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
 | Figure | Limit | Least | Greatest | Worst corner | View | Status |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit ae9112a
 | Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.4 | 32.3 | slow_hot | B extracted | met, stretch missed |
 | Input offset over 30 samples (uV) | within 250 | -42.3 | 43.0 | tt sample 22 | B extracted | met |
 | High-range gain over 30 samples (dB) | 30 to 40 (own) | 35.46 | 37.83 | tt sample 2 | B extracted | met |
-| Settling to 1% after enable (us) | at most 400 (stretch 200) | 191.3 | 331.6 | slow_hot | B extracted | met, stretch missed |
+| Settling to 1% after enable (us) | at most 400 (stretch 200) | 186.3 | 326.6 | slow_hot | B extracted | met, stretch missed |
 | Active supply current (uA) | at most 400 at tt | 373.7 | 373.7 | tt | B extracted | met |
 | Power-down supply current (uA) | at most 2 | 0.0040 | 0.084 | fast_hot | B extracted | met |
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | schematic | met |
@@ -38,11 +38,11 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit ae9112a
 | Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.88 | slow_cold | B extracted | missed, listed |
 | Section B alone, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.951 | 208.5, 1.002 | slow_cold, fast_hot | extracted | met |
 | Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
-| Model gain minus transistors' gain (dB) | within 0.5 | -0.27 | 0.09 | fast_cold | model, B extracted | met (signoff sim) |
-| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met (signoff sim) |
-| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.21, 0.097; 0 | | slow, fast | routed | met (signoff sim) |
+| Model gain minus transistors' gain (dB) | within 0.5 | -0.27 | 0.09 | fast_cold | model, B extracted | met |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
+| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.29, 0.107; 0 | | slow, fast | routed | met |
 
-The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
+The three planted faults (the bias start-up, a section A capacitor and the ready gate of the sequencer) and the layout fault were caught in the same run. doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum, and its plots in doc/plots/ come from this run (`make datasheet RUN=DIR` and `make plots RUN=DIR` read a tree that has run `signoff run`). The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
 
 Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (171,268 um2, about 880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
 
