@@ -1,5 +1,4 @@
 #!/bin/sh
-# Sequencer testbench and reset test in Icarus, built from the sources.
 
 set -u
 folder=${SIGNOFF_DIR:-build/sequencer}

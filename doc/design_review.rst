@@ -61,7 +61,7 @@ The plan was reviewed before the circuits were designed, and again after a check
      - ready stayed high for 10 to 15 us after a range request, so a read right after it sees the old range's output.
      - ready false after a range request
      - ready falls at once, without the clock, while range_request differs from range, and its register is cleared one edge before range changes.
-     - sequencer bench, row sequencer_bench (ready read just after the request and after every edge of the change); logic probe bench (ready_drop_ns); the flow's constraint is not built yet
+     - sequencer bench, row sequencer_bench (ready read just after the request and after every edge of the change); logic probe bench (ready_drop_ns); flow bench (set_max_delay of 5 ns from range_request to ready, timed at the slow corner)
    * - R11
      - The outputs had no stated load, so the low-pass could be simulated nearly unloaded. An ADC input or shared line of 20 pF cuts the OTA's margin.
      - lpf_stability passes on an unrepresentative bench
