@@ -70,4 +70,4 @@ signoff/pending lists every row that is not met and every part that is not built
 | mk/ | make fragments, and the crossings' configuration and generator |
 | signoff/ | the channel's configuration with its locked limits, section B's layout configuration, and the pending list |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | the datasheet, design notes, the design review, the crossings table, the model's records and the plots |
+| doc/ | the datasheet, design notes, the records of attempts at unmet rows, the design review, the crossings table, the model's records and the plots |
