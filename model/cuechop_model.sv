@@ -15,7 +15,7 @@ module cuechop_model #(
     parameter real GAIN_FRONT = 0.99973,      // detector and modulator into section A's gates
     parameter real FC_FRONT_HZ = 7.035e6,
     parameter real F_CHOP_HZ = 200.0e3,
-    parameter real SWING_A_V = 1.0,        // differential peak where each section clips, tt
+    parameter real SWING_A_V = 1.0,        // differential peak where each section clips, a hand estimate at tt
     parameter real SWING_B_V = 1.2
 ) (
     input  real  vin,

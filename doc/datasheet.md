@@ -119,7 +119,7 @@ The defaults are the tt figures. The model bench measures them at each corner fr
 | +f0_b_hz, +q_b, +gain_b | section B's centre, Q and peak gain | 190.6 kHz, 0.983, 9.25 |
 | +fc_lpf_hz, +q_lpf, +gain_lpf | low-pass corner, Q and DC gain | 5.94 kHz, 0.514, 1.000 |
 | +gain_front, +fc_front_hz | front end's flat gain and pole | 0.9997, 7.03 MHz |
-| +swing_a_v, +swing_b_v | differential peak where each section clips | 1.0 V, 1.2 V |
+| +swing_a_v, +swing_b_v | differential peak where each section clips, estimated by hand at tt and not measured by the model bench | 1.0 V, 1.2 V |
 
 `make model-records` runs the model for the linearity and interferer records in doc/model_records.md.
 

@@ -71,4 +71,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Front pole with no filtering.** A default corner of 1 GHz gave the model NaN, because the pole was prewarped at its own corner, far above the step's Nyquist frequency. It is now prewarped at the chopping frequency.
 - **Section figures lost between analyses.** The section deck printed its figures after its third .ac run, when the first run's vectors were no longer in the current plot, and the bench stopped on the missing figures as it should. Each group is now printed right after its own analysis.
 - **Model 0.27 dB low at fast_cold.** The model gives 37.69 dB and the transistors 37.97 dB (model bench). The sum over the odd harmonics of the transistors' own small-signal responses (front end and both sections from the .ac run, up to 10 MHz) gives 37.74 dB, so about 0.23 dB comes from the transistors' large-signal behaviour at 1 mV and not from the band-pass shape. Section B's measured excess phase at 200 kHz (0.9 degrees beyond the ideal band-pass, 0.2 degrees for section A) accounts for about 0.04 dB and is not modelled. The row holds at every corner, so the rest is not chased further.
+- **Clipping swings not from a bench.** The model's clipping swings (1.0 V for section A and 1.2 V for section B, differential peak) come from two 30 us transistor transients at tt with 40 mV and 150 mV at the detector, run by hand outside the committed benches. No bench measures them, so the model's clipping, which the linearity record shows only beyond five times full scale, is an estimate.
 - **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
