@@ -4,7 +4,8 @@ import math
 import os
 import sys
 
-from measure import MeasureError, first_rise, read_table, report, settle_time, window_mean
+from measure import (MeasureError, code_at_end, droop, first_rise, high_windows, read_table, report, settle_time,
+                     span, window_mean)
 
 AVERAGE_US = 50.0      # ten chopper cycles
 POWERDOWN_US = 10.0    # window that ends 1 us before enable
@@ -30,7 +31,30 @@ def chain_figures(table):
     powerdown = window_mean(time, supply, enable_at - (POWERDOWN_US + 1) * 1e-6, enable_at - 1e-6)
     active = window_mean(time, supply, last, end)
 
+    # CALIBRATION
+    # Each integration starts as the CL reset opens and lasts one clock
+    # period, half the spacing of a decision's two integrations. The reset
+    # stays open after the last one, so only the openings are used.
+    search = [w for w in high_windows(time, table["cal"], logic_high) if w[1] > enable_at]
+    if len(search) != 1:
+        raise MeasureError(f"{len(search)} calibration windows after enable")
+    start, stop = search[0]
+    openings = [a for a, _ in high_windows(time, -table["clear"], -logic_high) if start < a < stop]
+    if len(openings) != 10:
+        raise MeasureError(f"{len(openings)} integrations in the search, not 10")
+    period = (openings[1] - openings[0]) / 2
+    integrations = [(a, a + period) for a in openings]
+    code_a = code_at_end([table[f"a{bit}"] for bit in range(5)], logic_high)
+    code_b = code_at_end([table[f"b{bit}"] for bit in range(5)], logic_high)
+    held = [droop(time, table[name], integrations) for name in ("held_a", "held_b")]
+
     return {
+        "code_a": code_a,
+        "code_b": code_b,
+        "cal_us": (stop - start) * 1e6,
+        "cal_end_us": (stop - enable_at) * 1e6,
+        "vcm_excursion_mv": span(time, table["common"], integrations[0][0], stop) * 1e3,
+        "held_error_pct": max(held, key=abs) * 100,
         "gain_db": 20 * math.log10(final / level),
         "settle_us": settle * 1e6,
         "ready_us": ready * 1e6,

@@ -5,6 +5,7 @@ low-range gain of the whole channel at its 5 mV full scale
 .include cells/lowpass.spice
 .include cells/channel.spice
 .include cells/cuechop.spice
+.include $ROOT/benches/calibration.inc
 
 * SUPPLIES
 vvdda vdda 0 dc {vdd}
@@ -19,13 +20,17 @@ vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL THROUGH KIT BUFFERS
-* Awake in the low range, low-pass released.
+* Awake in the low range, low-pass held while the sections
+* are calibrated and released after.
 xbuf_en vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-xbuf_lpf 0 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
+vlpf lpf_src 0 dc {vddd * cal}
+xbuf_lpf lpf_src 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
 xbuf_range 0 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 
 * CHANNEL
-xdut inp 0 outp outn clk en lpf_rst range vcm vdda vddd 0 cuechop
+xdut inp 0 outp outn clk en lpf_rst range trim_a0 trim_a1 trim_a2 trim_a3 trim_a4
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 cal_en cal_pol cal_clr cal_store cal_strobe dout_a dout_b
++ vcm vdda vddd 0 cuechop
 
 * OUTPUT LOAD
 cloadp outp 0 20p
@@ -34,18 +39,21 @@ rloadp outp vcm 500k
 rloadn outn vcm 500k
 
 .control
-save xdut.xch.demp xdut.xch.demn
+save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
+let dem0 = 0
+.include $ROOT/benches/calibration.ctl
 * Section B stays on and clips at this level, as it does in use. The gain is
 * the demodulator's mean output over ten chopper cycles after ten of warm-up,
 * against 0 mV, since the low-pass passes DC at unity.
 tran 20n 100u
 meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
+let dem0 = dem0p - dem0n
 alter vdet dc = 5m
 tran 20n 100u
 meas tran dem5p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem5n avg v(xdut.xch.demn) from=50u to=100u
-let gain = ((dem5p - dem5n) - (tran1.dem0p - tran1.dem0n)) / 5m
+let gain = ((dem5p - dem5n) - dem0) / 5m
 let low_gain_db = 20 * log10(gain)
 print low_gain_db
 .endc

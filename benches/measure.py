@@ -81,6 +81,49 @@ def settle_time(time, value, start, final, tolerance=0.01):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def high_windows(time, value, level):
+    """(start, stop) of every stretch where value is at or above level, edges interpolated."""
+    above = value >= level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    crossings = []
+    for index in edges:
+        fraction = (level - value[index]) / (value[index + 1] - value[index])
+        crossings.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    starts = ([float(time[0])] if above[0] else []) + [t for t, i in zip(crossings, edges) if not above[i]]
+    stops = [t for t, i in zip(crossings, edges) if above[i]] + ([float(time[-1])] if above[-1] else [])
+    return list(zip(starts, stops))
+
+
+def code_at_end(bits, level):
+    """Binary code of logic waveforms, least significant first, at their last sample."""
+    if not bits:
+        raise MeasureError("no bits")
+    return sum(1 << index for index, bit in enumerate(bits) if bit[-1] >= level)
+
+
+def span(time, value, start, stop):
+    """Largest minus smallest value over [start, stop]."""
+    if not stop > start:
+        raise MeasureError(f"empty window {start}..{stop}")
+    inside = (time >= start) & (time <= stop)
+    samples = np.concatenate((np.interp([start, stop], time, value), value[inside]))
+    return float(samples.max() - samples.min())
+
+
+def droop(time, value, windows):
+    """Largest change of |value| across a window, against its value at the window's start."""
+    if not windows:
+        raise MeasureError("no windows")
+    worst = 0.0
+    for start, stop in windows:
+        first, last = np.abs(np.interp([start, stop], time, value))
+        if first == 0:
+            raise MeasureError(f"zero level at {start}")
+        change = (last - first) / first
+        worst = change if abs(change) > abs(worst) else worst
+    return worst
+
+
 def report(figures, stream=sys.stdout):
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -13,9 +13,9 @@ LEVEL_V = 1e-3
 CHOP_HZ = 200e3
 
 # Figures that each simulation must print
-SECTION_FIGURES = ("f0_a_hz", "q_a", "gain_a_vv", "f0_b_hz", "q_b", "gain_b_vv",
+SECTION_FIGURES = ("code_a", "code_b", "f0_a_hz", "q_a", "gain_a_vv", "f0_b_hz", "q_b", "gain_b_vv",
                    "front_re", "front_im", "fc_lpf_hz", "q_lpf", "gain_lpf")
-TRANSISTOR_FIGURES = ("dem_gain",)
+TRANSISTOR_FIGURES = ("code_a", "code_b", "dem_gain")
 MODEL_FIGURES = ("model_vout_mean",)
 
 # Lines of an ngspice or Icarus log that void its figures
@@ -81,7 +81,7 @@ def deck(template, includes, header, netlist):
     lines = (ROOT / template).read_text().split("\n")
     head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     head += [f'.include "{ROOT / name}"' for name in includes]
-    return "\n".join(head + lines[1:])
+    return "\n".join(head + lines[1:]).replace("$ROOT", str(ROOT))
 
 
 def run(command, log, what, folder):
@@ -133,6 +133,7 @@ def main():
         "f0_b_hz": sections["f0_b_hz"], "q_b": sections["q_b"], "gain_b": sections["gain_b_vv"],
         "fc_lpf_hz": sections["fc_lpf_hz"], "q_lpf": sections["q_lpf"], "gain_lpf": sections["gain_lpf"],
         "fc_front_hz": fc_front_hz, "gain_front": gain_front,
+        "code_a": sections["code_a"], "code_b": sections["code_b"],
     }
 
     # MODEL IN ICARUS
@@ -143,6 +144,8 @@ def main():
     transistor_gain_db = decibels(chain["dem_gain"] * sections["gain_lpf"], "transistor")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
+    print(f"chain_code_a = {chain['code_a']:.0f}")
+    print(f"chain_code_b = {chain['code_b']:.0f}")
     print(f"model_gain_db = {model_gain_db:.4f}")
     print(f"transistor_gain_db = {transistor_gain_db:.4f}")
     print(f"gain_error_db = {model_gain_db - transistor_gain_db:.4f}")

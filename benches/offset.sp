@@ -5,6 +5,7 @@ input offset and high-range gain of the whole channel, one mismatch sample a run
 .include cells/lowpass.spice
 .include cells/channel.spice
 .include cells/cuechop.spice
+.include $ROOT/benches/calibration.inc
 
 * SUPPLIES
 vvdda vdda 0 dc {vdd}
@@ -19,13 +20,17 @@ vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL THROUGH KIT BUFFERS
-* Awake in the high range, low-pass released.
+* Awake in the high range, low-pass held while the sections
+* are calibrated and released after.
 xbuf_en vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-xbuf_lpf 0 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
+vlpf lpf_src 0 dc {vddd * cal}
+xbuf_lpf lpf_src 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
 xbuf_range vddd 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 
 * CHANNEL
-xdut inp 0 outp outn clk en lpf_rst range vcm vdda vddd 0 cuechop
+xdut inp 0 outp outn clk en lpf_rst range trim_a0 trim_a1 trim_a2 trim_a3 trim_a4
++ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 cal_en cal_pol cal_clr cal_store cal_strobe dout_a dout_b
++ vcm vdda vddd 0 cuechop
 
 * OUTPUT LOAD
 cloadp outp 0 20p
@@ -34,7 +39,10 @@ rloadp outp vcm 500k
 rloadn outn vcm 500k
 
 .control
-save xdut.xch.demp xdut.xch.demn outp outn
+save xdut.xch.demp xdut.xch.demn outp outn dout_a dout_b vddd
+let lpf_offset_v = 0
+let dem0 = 0
+.include $ROOT/benches/calibration.ctl
 op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
 
@@ -42,17 +50,17 @@ let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
 tran 20n 100u
 meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
+let dem0 = dem0p - dem0n
 alter vdet dc = 1m
 tran 20n 100u
 meas tran dem1p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem1n avg v(xdut.xch.demn) from=50u to=100u
 
-let dem0 = tran1.dem0p - tran1.dem0n
 let dem1 = dem1p - dem1n
 let gain = (dem1 - dem0) / 1m
 let gain_db = 20 * log10(gain)
-let offset_uv = (dem0 + op1.lpf_offset_v) / gain * 1e6
-let lpf_offset_mv = op1.lpf_offset_v * 1e3
+let offset_uv = (dem0 + lpf_offset_v) / gain * 1e6
+let lpf_offset_mv = lpf_offset_v * 1e3
 let dem_offset_mv = dem0 * 1e3
 print gain_db offset_uv lpf_offset_mv dem_offset_mv
 .endc

@@ -12,18 +12,20 @@ cwire_vbp vbp 0 150f
 
 * LARGE SIGNAL
 * 12.7 mV at the input is section A's output at the 1 mV detector level.
+* Every instance sits at the mid code (t4 on) with its calibration switches
+* open, since this bench runs no search.
 vlp lsp vcm dc 0 sin(0 6.35m {fsig})
 vln vcm lsn dc 0 sin(0 6.35m {fsig})
 rlp lsp lip 10k
 rln lsn lin 10k
-xlarge lip lin lop lon vcm vbp vddd vdda 0 biquad
+xlarge lip lin lop lon xlarge_clp xlarge_cln vcm vbp vddd 0 0 0 0 vdda 0 0 0 0 vdda 0 biquad
 
 * SMALL SIGNAL
 vsp ssp vcm dc 0 sin(0 63.5u {fsig})
 vsn vcm ssn dc 0 sin(0 63.5u {fsig})
 rsp ssp sip 10k
 rsn ssn sin 10k
-xsmall sip sin sop son vcm vbp vddd vdda 0 biquad
+xsmall sip sin sop son xsmall_clp xsmall_cln vcm vbp vddd 0 0 0 0 vdda 0 0 0 0 vdda 0 biquad
 
 * LARGE SIGNAL ON 6 MV OF INPUT DC
 * A 3 sigma DC from section A shifts the CL node and the tails.
@@ -31,7 +33,7 @@ vdp dsp vcm dc 3m sin(3m 6.35m {fsig})
 vdn vcm dsn dc 3m sin(3m 6.35m {fsig})
 rdp dsp dip 10k
 rdn dsn din 10k
-xdc dip din dop don vcm vbp vddd vdda 0 biquad
+xdc dip din dop don xdc_clp xdc_cln vcm vbp vddd 0 0 0 0 vdda 0 0 0 0 vdda 0 biquad
 
 * WIDE CELL REPLICAS
 * One sees the large section's own output waveform, one a small sine. Their
@@ -100,8 +102,8 @@ let dc_outp = v(dop)
 let dc_outn = v(don)
 let dc_inp = v(dip)
 let dc_inn = v(din)
-let dc_clp = v(xdc.clp)
-let dc_cln = v(xdc.cln)
+let dc_clp = v(xdc_clp)
+let dc_cln = v(xdc_cln)
 let dc_out_cm = (v(lop) + v(lon)) / 2
 alter vmwp dc = dc_outp
 alter vmwn dc = dc_outn
@@ -174,7 +176,7 @@ if other lt in_cmfb_tail_worst_v
 end
 print unit_tail_worst_v unit_cmfb_tail_worst_v wide_tail_worst_v wide_cmfb_tail_worst_v in_tail_worst_v in_cmfb_tail_worst_v
 
-save lop lon sop son dop don xdc.clp xdc.cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn) i(vhcp) i(vhcn)
+save lop lon sop son dop don xdc_clp xdc_cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn) i(vhcp) i(vhcn)
 tran 20n 60u
 let tstart = 40u
 let tstop = 60u
@@ -232,8 +234,8 @@ let gm_compression_dc_pct = 100 * (1 - gm_dc_case / gm_small)
 let gm_small_us = gm_small * 1e6
 let gm_small_at_cm = 2 / span * ics / 1m
 let gm_compression_at_cm_pct = 100 * (1 - gm_large / gm_small_at_cm)
-meas tran clp_mean avg v(xdc.clp) from=tstart to=tstop
-meas tran cln_mean avg v(xdc.cln) from=tstart to=tstop
+meas tran clp_mean avg v(xdc_clp) from=tstart to=tstop
+meas tran cln_mean avg v(xdc_cln) from=tstart to=tstop
 let cl_dc_mv = (clp_mean - cln_mean) * 1e3
 print out_large_mv gain_small gain_large gain_change_pct gain_change_dc_pct gm_small_us gm_compression_pct gm_compression_dc_pct gm_compression_at_cm_pct cl_dc_mv
 .endc

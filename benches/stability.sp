@@ -7,6 +7,7 @@ low-pass Miller OTA loop with the output load and without, and the sections' com
 .include cells/lpf_ota.spice
 .include cells/biquad_in.spice
 .include cells/biquad.spice
+.include $ROOT/benches/calibration.inc
 
 vsup vdda 0 dc {vdd}
 vsupd vddd 0 dc {vddd}
@@ -82,8 +83,11 @@ vcmtest vcms vcm dc 0 ac 0
 vdet det 0 dc 0
 rdet det inp 10k
 xmod inp 0 modp modn ph1 ph1b ph2 ph2b vddd 0 modulator
-xsa modp modn sap san vcms vbp en vdda 0 biquad_in
-xsb sap san sbp sbn vcms vbp en vdda 0 biquad
+xta trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 ta0 ta1 ta2 ta3 ta4 vdda 0 trim_driver
+xtb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 tb0 tb1 tb2 tb3 tb4 vdda 0 trim_driver
+xsa modp modn sap san clpa clna vcms vbp en ta0 ta1 ta2 ta3 ta4 cal_en cal_clr hp hn vdda 0 biquad_in
+xsb sap san sbp sbn clpb clnb vcms vbp en tb0 tb1 tb2 tb3 tb4 cal_en cal_clr hp hn vdda 0 biquad
+xtune cal_en cal_pol cal_store cal_strobe clpa clna sap san clpb clnb sbp sbn hp hn dout_a dout_b vdda vddd 0 tuner
 xmux sap san sbp sbn muxp muxn en vdda 0 range_mux
 xdems muxp muxn dsp dsn ph1 ph1b ph2 ph2b vddd 0 demodulator
 * the low-pass input resistors to vcm
@@ -91,7 +95,9 @@ rlpfp dsp vcm 2meg
 rlpfn dsn vcm 2meg
 
 .control
-save vcm vcms sap san sbp sbn xsa.clp xsa.cln xsb.clp xsb.cln drivel outl driveu outu vinjl#branch vinju#branch vsupl#branch vsupu#branch
+save dout_a dout_b vddd
+.include $ROOT/benches/calibration.ctl
+save vcm vcms sap san sbp sbn clpa clna clpb clnb drivel outl driveu outu vinjl#branch vinju#branch vsupl#branch vsupu#branch
 
 * Follower offset and supply currents
 op
@@ -135,9 +141,9 @@ alter @iinju[acmag] = 0
 alter @vcmtest[acmag] = 1
 ac dec 40 10m 100meg
 let ha = (v(sap) + v(san)) / 2 / v(vcms)
-let hal = (v(xsa.clp) + v(xsa.cln)) / 2 / v(vcms)
+let hal = (v(clpa) + v(clna)) / 2 / v(vcms)
 let hb = (v(sbp) + v(sbn)) / 2 / v(vcms)
-let hbl = (v(xsb.clp) + v(xsb.cln)) / 2 / v(vcms)
+let hbl = (v(clpb) + v(clnb)) / 2 / v(vcms)
 let ta = ha / (1 - ha)
 let tal = hal / (1 - hal)
 let tb = hb / (1 - hb)

@@ -1,4 +1,4 @@
-.subckt biquad inp inn outp outn vcm vbp en vdda vss
+.subckt biquad inp inn outp outn clp cln vcm vbp en t0 t1 t2 t3 t4 cal clr hp hn vdda vss
 
 * INPUT TRANSCONDUCTOR, K = 10
 * Ten unit cells, so that k is a ratio of identical cells.
@@ -27,10 +27,37 @@ xgm3a clp cln outn outp vcm vbp en vdda vss gm
 xgm3b clp cln outn outp vcm vbp en vdda vss gm
 
 * SECTION CAPACITORS
-* pfet_01v8_lvt in inversion, gate on the node and channel on vdda, as in
-* section A.
-xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ 3,120 um2, with the node's gates gives f0 = 196 kHz at tt on the schematic, 190.5 kHz extracted
-xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=156 l=20 ad=45.24 as=45.24 pd=312.58 ps=312.58 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ CL = 2C, twice the area
-xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=312 l=20 ad=90.48 as=90.48 pd=624.58 ps=624.58 $ matches xclp
+* pfet_01v8_lvt in inversion, gate on the node, as in section A: a fixed part
+* on vdda and five binary banks on t0..t4. CL = 2C at every code.
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ with the node's gates and the tuner's Cr, 0.78 of the 200 kHz capacitance at code 0
+xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=88 l=20 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ matches xcp
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=189 l=20 ad=54.81 as=54.81 pd=378.58 ps=378.58 $ CL = 2C with the node's own gates
+xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=189 l=20 ad=54.81 as=54.81 pd=378.58 ps=378.58 $ matches xclp
+
+* BANKS
+xbp0 t0 outp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.40 pF a step when on
+xbn0 t0 outn t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xblp0 t0 clp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ twice the output node's
+xbln0 t0 cln t0 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xbp1 t1 outp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xbn1 t1 outn t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
+xblp1 t1 clp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xbln1 t1 cln t1 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xbp2 t2 outp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xbn2 t2 outn t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xblp2 t2 clp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
+xbln2 t2 cln t2 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
+xbp3 t3 outp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
+xbn3 t3 outn t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
+xblp3 t3 clp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xbln3 t3 cln t3 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xbp4 t4 outp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xbn4 t4 outn t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xblp4 t4 clp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=105.6 l=20 ad=30.624 as=30.624 pd=211.78 ps=211.78
+xbln4 t4 cln t4 vdda sky130_fd_pr__pfet_01v8_lvt w=105.6 l=20 ad=30.624 as=30.624 pd=211.78 ps=211.78
+
+* CALIBRATION SWITCHES
+xholdp outp cal hp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 20 Ohm, so the node droops by under 0.5% of dV as gm3 ramps
+xholdn outn cal hn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xholdp
+xclr clp clr cln vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 ns into CL/2
 .ends biquad

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 from chain_post import chain_figures  # noqa: E402
-from measure import MeasureError, first_rise, read_table, settle_time, window_mean  # noqa: E402
+from measure import (MeasureError, code_at_end, droop, first_rise, high_windows, read_table, settle_time,  # noqa: E402
+                     span, window_mean)
 
 
 def write(path, header, rows):
@@ -107,8 +108,8 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
 
 # CHAIN FIGURES
 
-def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6):
-    time = np.linspace(0, 700e-6, 7001)
+def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code_b=18, integrations=10):
+    time = np.linspace(0, 700e-6, 70001)
     enable_at = 20e-6
     vin = np.full_like(time, 1e-3)
     after = np.clip(time - enable_at, 0, None)
@@ -116,9 +117,27 @@ def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6):
     enable = np.where(time < enable_at, 0.0, 1.8)
     ready = np.where(time < enable_at + ready_at, 0.0, 1.8)
     supply = np.where(time < enable_at, 0.3e-6, 310e-6)
+
+    # Search from 30 us to 132.5 us, integrations of 5 us at 37.5 us and every
+    # 10 us after, each with the reset open for 7.5 us and the last left open.
+    # The held level sags by 2% of 50 mV across each, and vcm steps by 3 mV
+    # inside the search.
+    cal = np.where((time >= 30e-6) & (time < 132.5e-6), 1.8, 0.0)
+    clear = cal.copy()
+    held = np.full_like(time, 0.05)
+    for index in range(integrations):
+        begin = 37.5e-6 + 10e-6 * index
+        clear[(time >= begin) & (time < begin + 7.5e-6)] = 0.0
+        inside = (time >= begin) & (time < begin + 5e-6)
+        held[inside] = 0.05 * (1 - 0.02 * (time[inside] - begin) / 5e-6)
+    clear[time >= 127.5e-6] = 0.0
+    common = np.where(time < 60e-6, 0.468, 0.471)
+    bits_a = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_a >> bit) & 1)) for bit in range(5)]
+    bits_b = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_b >> bit) & 1)) for bit in range(5)]
     path = tmp_path / "chain.dat"
-    write(path, ["time", "vout", "vin", "isupply", "enable", "ready"],
-          zip(time, vout, vin, supply, enable, ready))
+    write(path, ["time", "vout", "vin", "isupply", "enable", "ready", "cal", "clear", "common", "held_a", "held_b"]
+          + [f"a{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)],
+          zip(time, vout, vin, supply, enable, ready, cal, clear, common, held, -held, *bits_a, *bits_b))
     return read_table(path)
 
 
@@ -130,6 +149,21 @@ def test_chain_figures_known_answer(tmp_path):
     assert figures["ready_margin_us"] == pytest.approx(330 - 40 * math.log(100), rel=0.01)
     assert figures["active_ua"] == pytest.approx(310, rel=1e-3)
     assert figures["pd_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert (figures["code_a"], figures["code_b"]) == (13, 18)
+    assert figures["cal_us"] == pytest.approx(102.5, abs=0.05)
+    assert figures["cal_end_us"] == pytest.approx(112.5, abs=0.05)
+    assert figures["vcm_excursion_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["held_error_pct"] == pytest.approx(-2.0, rel=0.01)
+
+
+def test_chain_codes_swapped_read_back_swapped(tmp_path):
+    figures = chain_figures(chain_table(tmp_path, code_a=1, code_b=30))
+    assert (figures["code_a"], figures["code_b"]) == (1, 30)
+
+
+def test_chain_search_with_missing_integrations_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        chain_figures(chain_table(tmp_path, integrations=8))
 
 
 def test_chain_ready_before_settling_gives_negative_margin(tmp_path):
@@ -140,3 +174,43 @@ def test_chain_ready_before_settling_gives_negative_margin(tmp_path):
 def test_chain_inverted_output_fails(tmp_path):
     with pytest.raises(MeasureError):
         chain_figures(chain_table(tmp_path, gain=-81.0))
+
+
+# CALIBRATION MEASURES
+
+def test_high_windows_finds_each_pulse_with_its_edges():
+    time = np.linspace(0, 10, 101)
+    value = np.where(((time > 2) & (time < 5)) | (time > 8), 1.0, 0.0)
+    windows = high_windows(time, value, 0.5)
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx((2.05, 4.95))
+    assert windows[1] == pytest.approx((8.05, 10.0))
+    assert high_windows(time, -value, -0.5)[0] == pytest.approx((0.0, 2.05))
+
+
+def test_code_at_end_weights_the_least_significant_bit_first():
+    ones = np.array([0.0, 1.8])
+    zeros = np.array([1.8, 0.0])
+    assert code_at_end([ones, zeros, zeros, zeros, zeros], 0.9) == 1
+    assert code_at_end([zeros, zeros, zeros, zeros, ones], 0.9) == 16
+    with pytest.raises(MeasureError):
+        code_at_end([], 0.9)
+
+
+def test_span_sees_a_peak_between_samples_and_the_window_edges():
+    time = np.linspace(0, 1, 11)
+    value = np.where(time == 0.5, 2.0, 1.0)
+    assert span(time, value, 0.2, 0.8) == pytest.approx(1.0)
+    assert span(time, value, 0.6, 0.9) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        span(time, value, 0.8, 0.2)
+
+
+def test_droop_keeps_the_largest_in_either_order_and_its_sign():
+    time = np.linspace(0, 4, 401)
+    value = np.where(time < 2, 1 - 0.01 * time, -(1 + 0.02 * (time - 2)))
+    assert droop(time, value, [(0, 1), (2, 3)]) == pytest.approx(0.02, rel=1e-3)
+    assert droop(time, value, [(2, 3), (0, 1)]) == pytest.approx(0.02, rel=1e-3)
+    assert droop(time, value, [(0, 1)]) == pytest.approx(-0.01, rel=1e-3)
+    with pytest.raises(MeasureError):
+        droop(time, value, [])

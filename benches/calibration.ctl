@@ -1,0 +1,33 @@
+* CALIBRATION SEARCH
+* Five bits, both sections side by side. Each trial code is applied before
+* the reset ahead of its first integration, as the sequencer applies it, and a
+* high dout keeps the bit. alterparam and reset keep the run's mismatch draw.
+let code_a = 0
+let code_b = 0
+let step = 16
+while step >= 1
+  let trial_a = code_a + step
+  let trial_b = code_b + step
+  alterparam trim_a = $&trial_a
+  alterparam trim_b = $&trial_b
+  reset
+  tran 50n 16.5u
+  meas tran decision_a find v(dout_a) at=16.4u
+  meas tran decision_b find v(dout_b) at=16.4u
+  meas tran supply find v(vddd) at=16.4u
+  if decision_a > supply / 2
+    let code_a = trial_a
+  end
+  if decision_b > supply / 2
+    let code_b = trial_b
+  end
+  let step = step / 2
+end
+
+* NORMAL OPERATION WITH THE CODES FOUND
+alterparam trim_a = $&code_a
+alterparam trim_b = $&code_b
+alterparam cal = 0
+reset
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
