@@ -20,7 +20,15 @@ rsp srcp inp 10k
 rsn srcn inn 10k
 
 * SECTION B
-xsb inp inn sbp sbn vcm vbp vddd vdda 0 biquad
+* Tuning code 16 (t4 on), calibration switches open, holds at vcm.
+vt0 t0 0 dc 0
+vt1 t1 0 dc 0
+vt2 t2 0 dc 0
+vt3 t3 0 dc 0
+vt4 t4 0 dc {vdd}
+vcal cal 0 dc 0
+vclr clr 0 dc 0
+xsb inp inn sbp sbn sbclp sbcln vcm vbp vddd t0 t1 t2 t3 t4 cal clr vcm vcm vdda 0 biquad
 cwire_sbp sbp 0 5f
 cwire_sbn sbn 0 5f
 

@@ -17,7 +17,24 @@ UNIT = {
     "inverter_p": (0.84, 0.15), "inverter_n": (0.42, 0.15), "pulldown": (0.42, 0.15),
 }
 WIDE = dict(UNIT, tail=(8, 2), degeneration=(1.3, 1), ref_cascode=(4.2, 1), ref_load=(4.2, 8))
-CAPACITOR = {"output": (156, 20), "load": (312, 20)}
+
+# SECTION CAPACITORS
+# W of one side in um, all at L = 20. Banks are binary from their LSB. The
+# plans place fingers per side, tier by tier, and every part's fingers share
+# its W equally: the fixed parts in 11 um and 13.5 um, the banks from 13.2 um
+# upwards in fingers of 13.2 um.
+CAPACITOR_LENGTH = 20
+OUTPUT_FIXED = 88
+OUTPUT_LSB = 3.3
+LOAD_FIXED = 189
+LOAD_LSB = 6.6
+OUTPUT_PLAN = [{"fixed": 4, 3: 2}, {"fixed": 4, 2: 1, 1: 1}, {4: 4, 0: 1}]
+LOAD_PLAN = [{"fixed": 4, 4: 2}, {"fixed": 4, 4: 2}, {"fixed": 4, 4: 2},
+             {"fixed": 2, 4: 2, 2: 2}, {3: 4, 1: 1, 0: 1}]
+
+# CALIBRATION SWITCHES
+HOLD = (10, 0.15)
+CLEAR = (2, 0.15)
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -244,15 +261,29 @@ def transconductor(name, s):
     return build(name, tiers, ["inp", "inn", "outp", "outn", "vcm", "vbp", "en", "vdda", "vss"])
 
 
-def capacitors(name, a, b, size, count):
-    # Tiers of eight fingers, each in common centroid
-    w, l = size
+def capacitors(name, a, b, fixed, lsb, plan):
+    # Every island in common centroid, the next tier mirrored
+    widths = {"fixed": fixed, **{k: lsb * 2 ** k for k in range(5)}}
+    fingers = {}
+    for tier in plan:
+        for part, count in tier.items():
+            fingers[part] = fingers.get(part, 0) + count
+    patterns = {1: "ab", 2: "abba", 4: "abbabaab"}
     tiers = []
-    for k in range(count):
-        order = "abbabaab" if k % 2 == 0 else "baababba"
-        nets = " ".join("vdda " + (a if c == "a" else b) for c in order) + " vdda"
-        tiers.append([Row("plvt", "vdda", [(w / (4 * count), l, nets)])])
-    return build(name, tiers, [a, b, "vdda"])
+    for k, tier in enumerate(plan):
+        islands = []
+        for part, count in tier.items():
+            order = patterns[count] if k % 2 == 0 else patterns[count].translate(str.maketrans("ab", "ba"))
+            terminal = "vdda" if part == "fixed" else f"t{part}"
+            nets = " ".join(f"{terminal} {a if c == 'a' else b}" for c in order) + f" {terminal}"
+            islands.append((widths[part] / fingers[part], CAPACITOR_LENGTH, nets))
+        tiers.append([Row("plvt", "vdda", islands)])
+    return build(name, tiers, [a, b, "vdda", "t0", "t1", "t2", "t3", "t4"])
+
+
+def switches(name):
+    row = Row("n", "vss", [(*HOLD, "hp cal outp"), (*HOLD, "outn cal hn"), (*CLEAR, "clp clr cln")])
+    return build(name, [[row]], ["outp", "outn", "hp", "hn", "cal", "clp", "cln", "clr", "vss"])
 
 
 # TOP CELL
@@ -263,19 +294,22 @@ def capacitors(name, a, b, size, count):
 def main(path):
     gm = transconductor("gm", UNIT)
     wide = transconductor("gm_wide", WIDE)
-    cap_out = capacitors("cap_output", "outp", "outn", CAPACITOR["output"], 3)
-    cap_load = capacitors("cap_load", "clp", "cln", CAPACITOR["load"], 6)
+    cap_out = capacitors("cap_output", "outp", "outn", OUTPUT_FIXED, OUTPUT_LSB, OUTPUT_PLAN)
+    cap_load = capacitors("cap_load", "clp", "cln", LOAD_FIXED, LOAD_LSB, LOAD_PLAN)
+    switch = switches("switches")
     top = layout.create_cell("biquad")
 
-    ports = ["inp", "inn", "outp", "outn", "vcm", "vbp", "en", "vdda", "vss"]
-    gm1 = {p: p for p in ports}
+    ports = ["inp", "inn", "outp", "outn", "clp", "cln", "vcm", "vbp", "en", "t0", "t1", "t2", "t3", "t4",
+             "cal", "clr", "hp", "hn", "vdda", "vss"]
+    gm1 = {p: p for p in ["inp", "inn", "outp", "outn", "vcm", "vbp", "en", "vdda", "vss"]}
     gm2 = dict(gm1, inp="outp", inn="outn", outp="outn", outn="outp")
     gm4 = dict(gm1, inp="outp", inn="outn", outp="clp", outn="cln")
     gm3 = dict(gm1, inp="clp", inn="cln", outp="outn", outn="outp")
-    lower = [(gm, gm1)] * 8 + [(cap_out, None)]
+    lower = [(gm, gm1)] * 8 + [(cap_out, None), (switch, None)]
     upper = [(gm, gm1)] * 2 + [(gm, gm3), (wide, gm2), (wide, gm4), (wide, gm4), (wide, gm2), (gm, gm3),
                                (cap_load, None)]
-    buses = ["vss", "vdda", "vbp", "en", "vcm", "inp", "inn", "clp", "cln", "outp", "outn"]
+    buses = ["vss", "vdda", "vbp", "en", "vcm", "inp", "inn", "clp", "cln", "outp", "outn",
+             "t0", "t1", "t2", "t3", "t4", "cal", "clr", "hp", "hn"]
     channel_low = max(c[2] for c, _ in lower)
     bus_y = {net: channel_low + 1.0 + k * 0.8 for k, net in enumerate(buses)}
     channel_high = channel_low + 1.0 + len(buses) * 0.8 + 0.5
