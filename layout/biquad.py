@@ -20,15 +20,15 @@ WIDE = dict(UNIT, tail=(8, 2), degeneration=(1.3, 1), ref_cascode=(4.2, 1), ref_
 
 # SECTION CAPACITORS
 # W of one side in um, all at L = 20. Banks are binary from their LSB. The
-# plans place fingers per side, tier by tier, and every part's fingers share
-# its W equally: the fixed parts in 11 um and 13.5 um, the banks from 13.2 um
-# upwards in fingers of 13.2 um.
+# plans give fingers per side, tier by tier, and the fingers of a part share
+# its W equally. Banks over 13.2 um are split into 13.2 um fingers, which stay
+# in the model bin of the schematic's device (7 um to 100 um).
 CAPACITOR_LENGTH = 20
 OUTPUT_FIXED = 88
 OUTPUT_LSB = 3.3
 LOAD_FIXED = 189
 LOAD_LSB = 6.6
-OUTPUT_PLAN = [{"fixed": 4, 3: 2}, {"fixed": 4, 2: 1, 1: 1}, {4: 4, 0: 1}]
+OUTPUT_PLAN = [{"fixed": 4, 0: 1}, {"fixed": 4, 1: 1}, {4: 4, 2: 1}, {3: 2}]
 LOAD_PLAN = [{"fixed": 4, 4: 2}, {"fixed": 4, 4: 2}, {"fixed": 4, 4: 2},
              {"fixed": 2, 4: 2, 2: 2}, {3: 4, 1: 1, 0: 1}]
 
