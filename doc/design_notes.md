@@ -53,6 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Wire load underestimated.** The extraction gives about 1.1 pF on each of outp and outn, where the schematic carried an estimate of 40 fF, because sixteen cells hang on a bus nearly 0.9 mm long. clp and cln carry about 0.66 pF each. The extracted section's f0 is 3% under the schematic's (190.5 kHz against 196.3 kHz at tt, biquad_alone bench), which brings it within 0.1 kHz of section A's in the ac bench.
 - **Section bench blind on the extracted section.** Its tail margins read the drain voltage of each tail inside section B (v(xdc.xgm2a.sp) and the like). The extracted netlist keeps only the nets labelled in the top cell, so in the first CI run with the drawn section every run of the bench stopped and gm_compression was not measured. The margins now come wholly from the replica cells outside the section, whose tail voltages matched the section's within 0.23 mV on the schematic.
 - **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). ngspice evaluates each of them as its own BSIM4 instance, so every bench that holds section B ran about three times longer, and the CI of ad8251e took 80 minutes. KLU and a coarser maximum step did not help (no gain and 19%). We now simulate a merged netlist. layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count. m scales current, charge and noise, and mult scales the kit's mismatch sigma as for independent fingers. Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours, and ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view, while lvs still compares Magic's own extraction of the GDS with the schematic. The merged netlist has 484 devices. signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 with it, against 177.062 kHz and 0.95127 with Magic's netlist. The clean CI of ae9112a took 42 minutes, with three other jobs on the machine, and every figure without mismatch came out as in the CI of ad8251e. The 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
+- **No model for the widest capacitors.** The kit's pfet_01v8_lvt bins end at W = 100 um, so ngspice stops with "could not find a valid modelname" on the schematic's single devices of 189 um (the CL node's fixed part) and 105.6 um (its t4 bank), as it did on the 312 um device before. Section B is simulated from its extraction only, and the drawing keeps every finger in a bin. The banks are split so that each finger stays in the bin of its schematic device where the kit has one: single fingers of 3.3 um and 6.6 um for the smallest banks and 13.2 um fingers for the rest. The fixed parts are 8 fingers of 11 um (output node) and 14 fingers of 13.5 um (CL node) on each side.
+- **Block widened by the output node's capacitor.** The first plan stacked the output node's fixed part and banks in three tiers of twelve fingers, 55 um tall beside the 81 um cells of the same row, and the block came to 978 um by 191 um. Four tiers of at most ten fingers fill the row's height, and the block is now 965 um by 191 um (184,127 um2, 7.5% over the section without tuning). The upper row, with the CL node's capacitor in five tiers of twelve fingers, now sets the width.
 
 ## Sequencer
 
