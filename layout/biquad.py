@@ -262,7 +262,7 @@ def transconductor(name, s):
 
 
 def capacitors(name, a, b, fixed, lsb, plan):
-    # Every island in common centroid, the next tier mirrored
+    # Every island in common centroid, the next tier with its sides swapped
     widths = {"fixed": fixed, **{k: lsb * 2 ** k for k in range(5)}}
     fingers = {}
     for tier in plan:
