@@ -77,3 +77,48 @@ The plan was reviewed before the circuits were designed, and again after a check
      - section B's gain and phase move in some parts; low range misses its full scale
      - Section B's gyrator scaled (CL = 2C, gm3 = 2 gm4); low-range full scale of 5 mV, measured with section B clipping.
      - section bench at every corner with 6 mV of DC at section B's input, printing the compression and each tail's margin (from replica cells at the section's own DC, since the extracted section keeps only its labelled nets); row gain_low
+
+Calibration of the centre frequency
+-----------------------------------
+
+The plan to tune both sections to the chopping clock was reviewed the same way before it was built. The first idea, one replica cell for both sections, did not survive it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - One unit cell as the replica of both sections. Its own Gm error (about 3% at 1 sigma from the triode devices) lands on every section, and section B's gm4 is gm_wide, whose ratio to the unit moves by 8% over the crossings. A search that keeps a bit when the result is high truncates, and a quarter of parts would reach code 0 or 31 at the outer crossings.
+     - f0 budget of 190 to 210 kHz and the code range fail
+     - Each section calibrates itself on its own gm4 and CL node with its own comparator and code. The reference sits half a step low so the search rounds, and the banks keep a step to spare beyond the crossings.
+     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner and over 30 samples, rows f0_a, f0_b, f0_a_samples, f0_b_samples and the code rows); make crossings
+   * - R15
+     - The replica held at vcm during reset. vcm has a source of about 114 kOhm and already carries the low-pass reset, so it settles in 9 to 12 us, and each bank switched kicks it by up to 0.14 V.
+     - wrong codes and the channel disturbed during the search
+     - The held levels come from the tuner's own divider and buffers, switched by cal_en. A code under test is applied before the reset that precedes its first integration, and the first bit starts after a settle count.
+     - chain bench (vcm_excursion_mv, codes, cal_us)
+   * - R16
+     - Offsets cancelled by swapping at mid-period. The swap can only come from the falling edge, so an offset integrates as Vos (2D - 1) and a 45/55 clock leaves about 9% of f0 error.
+     - f0 budget
+     - Two integrations from reset, each a whole period between rising edges, with -dV and +dV. The comparator stores the first and compares the second against it, so gm4's, the buffers' and its own offsets cancel and the duty does not enter.
+     - ac bench at 45% and 55% duty, row f0_duty; tuner bench
+   * - R17
+     - A 400 kHz channel on the same banks. Section B's gm1 gates are 81% of section A's output node at C/2, against a code floor of about 0.75, so f0 is 4.4% low before any other error.
+     - multi-frequency mode's f0 budget
+     - Each channel calibrates against its own clock and checks each node's untrimmed share against the code range; a 400 kHz channel takes a gm1 built like gm_in.
+     - not built yet (the multi-frequency mode is not part of this channel)
+   * - R18
+     - The fast low-pass phase settles to another value, because the demodulated harmonics load the section through the low-pass input four times harder in the fast phase.
+     - the 200 us wake-up
+     - The narrow phase gets the same load.
+     - not built yet (the fast phase belongs to the 200 us wake-up)
+   * - R19
+     - The output node held through a divider tap and a switch. Its own gm2, gm3 (from the rising CL node) and gm1 drive current into it, so with 1 kOhm of source the held level is off by 1.5% to 9% by the end of an integration.
+     - f0 budget
+     - Buffers of low output impedance hold both sections side by side through 20 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
+     - chain bench (held_error_pct at every corner); tuner bench
