@@ -5,6 +5,11 @@ ac amplifier: both band-pass sections between the held modulator and the demodul
 .include cells/lowpass.spice
 .include $ROOT/benches/calibration.inc
 
+* CLOCK DUTY OF THE SEARCH
+* The falling edges of the search, and so its CL reset between the two
+* integrations, move with the clock's duty.
+.param duty=0.5 high_time={duty * period}
+
 * SUPPLIES AND BIAS
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}

@@ -4,8 +4,8 @@
 * CL reset falls at E2 and the strobe rises at E5, whole periods later. Every
 * source is scaled by cal, so cal = 0 leaves the channel in normal operation
 * with the code found.
-.param cal=1 trim_a=16 trim_b=16 duty=0.5 period=5u
-.param e2=0.5u e3={e2 + period} f3={e3 + duty * period} e4={e2 + 2 * period} e5={e2 + 3 * period}
+.param cal=1 trim_a=16 trim_b=16 period=5u high_time=2.5u
+.param e2=0.5u e3={e2 + period} f3={e3 + high_time} e4={e2 + 2 * period} e5={e2 + 3 * period}
 
 vcal_en cal_en_src 0 dc {vddd * cal}
 vpol pol_src 0 pwl(0 0 {f3} 0 {f3 + 1n} {vddd * cal})
