@@ -24,6 +24,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Section bench margins tied to device names.** The tail margins read the tails' operating-point values by instance name, which an extracted flat netlist of section B renames. The bench now takes each tail's drain voltage from section B's own source nodes and its saturation voltage from a gm_wide and two unit replicas outside the section, whose inputs are set to the DC of gm2 and gm4, gm1 and gm3 after a first operating point. The replicas' source nodes agree with the section's within 0.23 mV at the five corners. The same bench prints the margin of every tail mirror (pair tails and common-mode tails of the unit, gm_wide and gm_in) with the inputs at vcm + 0.1 V, and gm_in's at 0.1 V. At slow_cold the least is gm_wide's pair tail at 0.042 V, and every common-mode tail has 0.43 V or more.
 
+## Calibration
+
+- **Section B's integration reads f0 high.** The search measures gm4 against CL, which gives f0 only where gm3/C equals gm4/CL. In section B gm3 is two units and gm4 two gm_wide cells, whose ratio is about 1.85 rather than 2 at tt, and the CL and output nodes carry unequal gate loads. A scratch run of the ac deck with ideal held levels and the comparison done in the control script (not kept) read section B at 206.6 kHz at code 16 where the .ac gave 195.2 kHz, 5.5% apart, against 0.7% for section A. Section B's reference ratio is set higher than section A's by that factor, so that the search centres section B's own f0.
+- **Held level droops as gm3 ramps.** With 30 Ohm of source and 40 Ohm switches the held difference fell by 1.2% across an integration (49.44 mV mean against 48.84 mV at its end, same scratch run), because gm3 drives up to 4 uA into the output node as the CL node rises. The hold switches are now 20/0.15 (about 20 Ohm), and the comparator senses the held node itself, so only the droop within an integration is an error.
+- **Figures printed under plot names.** ngspice prefixes each vector with its plot's name when one print line mixes plots, and the codes of the search live in the constant plot, so the ac bench printed const.code_a and ac5.f0_khz. The search now echoes its codes on lines of their own.
+- **The clock duty of the search was not seen by signoff.** signoff requires a bench that is run at several values of a parameter to use it in the deck itself, and the duty entered only the included stimuli. The ac deck now sets the search's high time from {duty}.
+
 ## Low-pass
 
 - **The stability bench measured the wrong loop.** Opening the loop at the OTA's inverting input left the positive path through C1 closed. That path has a gain of about 16 near fc, so the opened circuit had right-half-plane poles and the phase climbed about 250 degrees before crossover; the 72 degrees first reported came only from a wrapping formula. The loop is now opened between the OTA output and the section output, and measured with voltage and current injection, T = (Tv Ti - 1)/(Tv + Ti + 2). Voltage injection alone read 94 degrees at fast_cold against the true 70 degrees, because the OTA's output impedance is comparable to the 20 pF load at 400 kHz.
