@@ -24,7 +24,7 @@ BENCHES = [
     ("startup", "constant-gm bias", []),
     ("switches", "modulator, demodulator, range mux, clock driver", []),
     ("gm", "gm, gm_wide, gm_in", []),
-    ("ac", "band-pass sections A and B", []),
+    ("ac", "band-pass sections A and B with their search, and the search at 45% and 55% clock duty", ["--samples", "0"]),
     ("lowpass_check", "low-pass wake-up and power-down", []),
 ]
 
