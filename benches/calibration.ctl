@@ -1,7 +1,8 @@
 * CALIBRATION SEARCH
 * Five bits, both sections side by side. Each trial code is applied before
 * the reset ahead of its first integration, as the sequencer applies it, and a
-* high dout keeps the bit. alterparam and reset keep the run's mismatch draw.
+* high dout keeps the bit. dout is read half a period after the strobe, where
+* the sequencer samples it. alterparam and reset keep the run's mismatch draw.
 let code_a = 0
 let code_b = 0
 let step = 16
@@ -11,10 +12,10 @@ while step >= 1
   alterparam trim_a = $&trial_a
   alterparam trim_b = $&trial_b
   reset
-  tran 50n 16.5u
-  meas tran decision_a find v(dout_a) at=16.4u
-  meas tran decision_b find v(dout_b) at=16.4u
-  meas tran supply find v(vddd) at=16.4u
+  tran 50n 18u
+  meas tran decision_a find v(dout_a) at=17.9u
+  meas tran decision_b find v(dout_b) at=17.9u
+  meas tran supply find v(vddd) at=17.9u
   if decision_a > supply / 2
     let code_a = trial_a
   end
