@@ -12,8 +12,15 @@ module model_tb;
 
     real  vin, vout;
     logic clk = 1'b0, en = 1'b0, lpf_rst = 1'b1, range;
+    logic dout_a, dout_b;
 
-    cuechop_model dut (.vin(vin), .clk(clk), .en(en), .lpf_rst(lpf_rst), .range(range), .vout(vout));
+    // The sections run at the codes of the block runs, with no search.
+    cuechop_model dut (
+        .vin(vin), .clk(clk), .en(en), .lpf_rst(lpf_rst), .range(range),
+        .trim_a(5'(dut.code_a)), .trim_b(5'(dut.code_b)),
+        .cal_en(1'b0), .cal_pol(1'b0), .cal_clr(1'b0), .cal_store(1'b0), .cal_strobe(1'b0),
+        .vout(vout), .dout_a(dout_a), .dout_b(dout_b)
+    );
 
     // 200 kHz CHOPPER CLOCK
     always #2500 clk = ~clk;

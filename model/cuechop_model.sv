@@ -3,10 +3,10 @@
 
 module cuechop_model #(
     parameter real STEP_NS = 10.0,         // fixed step of every difference equation
-    parameter real F0_A_HZ = 190.50e3,     // section A
+    parameter real F0_A_HZ = 190.50e3,     // section A, at code CODE_A
     parameter real Q_A = 1.0008,
     parameter real GAIN_A = 10.111,
-    parameter real F0_B_HZ = 190.58e3,     // section B
+    parameter real F0_B_HZ = 190.58e3,     // section B, at code CODE_B
     parameter real Q_B = 0.98315,
     parameter real GAIN_B = 9.2466,
     parameter real FC_LPF_HZ = 5.937e3,      // Sallen-Key low-pass
@@ -16,14 +16,27 @@ module cuechop_model #(
     parameter real FC_FRONT_HZ = 7.035e6,
     parameter real F_CHOP_HZ = 200.0e3,
     parameter real SWING_A_V = 1.0,        // differential peak where each section clips, a hand estimate at tt
-    parameter real SWING_B_V = 1.2
+    parameter real SWING_B_V = 1.2,
+    parameter int  CODE_A = 16,            // trim codes of the block runs
+    parameter int  CODE_B = 16,
+    parameter real DC_REL = 0.0215,        // one bank step over the fixed capacitance
+    parameter real HALF_STEP = 0.009       // comparator target below the clock
 ) (
-    input  real  vin,
-    input  logic clk,
-    input  logic en,
-    input  logic lpf_rst,
-    input  logic range,
-    output real  vout
+    input  real        vin,
+    input  logic       clk,
+    input  logic       en,
+    input  logic       lpf_rst,
+    input  logic       range,
+    input  logic [4:0] trim_a,
+    input  logic [4:0] trim_b,
+    input  logic       cal_en,
+    input  logic       cal_pol,
+    input  logic       cal_clr,
+    input  logic       cal_store,
+    input  logic       cal_strobe,
+    output real        vout,
+    output logic       dout_a,
+    output logic       dout_b
 );
 
     localparam real PI = 3.141592653589793;
@@ -35,6 +48,8 @@ module cuechop_model #(
     real gain_front = GAIN_FRONT, fc_front_hz = FC_FRONT_HZ;
     real swing_a_v = SWING_A_V, swing_b_v = SWING_B_V;
     real step_ns = STEP_NS;
+    int  code_a = CODE_A, code_b = CODE_B;
+    real dc_rel = DC_REL, half_step = HALF_STEP;
 
     // COEFFICIENTS
     // Each second-order block is y[n] = b0 x[n] + b1 x[n-1] + b2 x[n-2]
@@ -99,10 +114,69 @@ module cuechop_model #(
         void'($value$plusargs("swing_a_v=%f", swing_a_v));
         void'($value$plusargs("swing_b_v=%f", swing_b_v));
         void'($value$plusargs("step_ns=%f", step_ns));
-        band_pass(f0_a_hz, q_a, gain_a, a_b0, a_a1, a_a2);
-        band_pass(f0_b_hz, q_b, gain_b, b_b0, b_a1, b_a2);
+        void'($value$plusargs("code_a=%d", code_a));
+        void'($value$plusargs("code_b=%d", code_b));
+        void'($value$plusargs("dc_rel=%f", dc_rel));
+        void'($value$plusargs("half_step=%f", half_step));
+        $display("%m: f0_a_hz %.6g at code %0d, f0_b_hz %.6g at code %0d", f0_a_hz, code_a, f0_b_hz, code_b);
+        tune_a();
+        tune_b();
         low_pass(fc_lpf_hz, q_lpf, gain_lpf, l_b0, l_a1, l_a2);
         pole(fc_front_hz, f_b0, f_a1);
+    end
+
+    // TRIM BANKS
+    // A code adds code * DC to C0, so f0 scales as (C0 + CODE_X DC) / (C0 + code DC)
+    // from the figure measured at CODE_X. An unknown code gives NaN.
+    real f0_a, f0_b;        // at the codes applied
+
+    function automatic real centre(input real f0_measured, input int code_measured, input logic [4:0] code);
+        if ((^code) === 1'bx)
+            return 0.0 / 0.0;
+        return f0_measured * (1.0 + code_measured * dc_rel) / (1.0 + code * dc_rel);
+    endfunction
+
+    task automatic tune_a();
+        f0_a = centre(f0_a_hz, code_a, trim_a);
+        band_pass(f0_a, q_a, gain_a, a_b0, a_a1, a_a2);
+    endtask
+
+    task automatic tune_b();
+        f0_b = centre(f0_b_hz, code_b, trim_b);
+        band_pass(f0_b, q_b, gain_b, b_b0, b_a1, b_a2);
+    endtask
+
+    // A change at time zero may come before the plusargs are read, and the
+    // initial block tunes again after them.
+    always @(trim_a) tune_a();
+    always @(trim_b) tune_b();
+
+    // COMPARATORS
+    // The clock period is measured on every rising edge. Each comparator
+    // decides on the rising strobe and holds its answer while the strobe is
+    // high. At any other time, or before a whole period was measured, dout is
+    // unknown, so a read outside the strobe shows.
+    real last_rise_ns = -1.0, f_clk_hz = 0.0;
+
+    always @(posedge clk) begin
+        if (last_rise_ns >= 0.0)
+            f_clk_hz = 1e9 / ($realtime - last_rise_ns);
+        last_rise_ns = $realtime;
+    end
+
+    always @(posedge cal_strobe, negedge cal_strobe) begin
+        if (cal_strobe === 1'b1 && f_clk_hz > 0.0) begin
+            dout_a = f0_a > f_clk_hz * (1.0 - half_step);
+            dout_b = f0_b > f_clk_hz * (1.0 - half_step);
+        end else begin
+            dout_a = 1'bx;
+            dout_b = 1'bx;
+        end
+    end
+
+    initial begin
+        dout_a = 1'bx;
+        dout_b = 1'bx;
     end
 
     // STEP CLOCK
@@ -152,8 +226,9 @@ module cuechop_model #(
             demodulated = selected * chop;
 
             // LOW-PASS
-            // lpf_rst holds both capacitors of each side at vcm.
-            if (lpf_rst) begin
+            // lpf_rst holds both capacitors of each side at vcm, and so
+            // does the search.
+            if (lpf_rst || cal_en) begin
                 lpf1 <= 0.0; lpf2 <= 0.0; in_l1 <= 0.0; in_l2 <= 0.0;
             end else begin
                 lpf = l_b0 * (demodulated + 2.0 * in_l1 + in_l2) - l_a1 * lpf1 - l_a2 * lpf2;
