@@ -17,22 +17,29 @@ xclkinv clk_src vss vss vddd vddd clk sky130_fd_sc_hd__inv_2
 * CHIP REQUESTS
 * A wake-up in the low range, a range request once ready is up, enable
 * dropped, then a second wake-up with the high range requested.
-venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 364u {vddd} 364.001u 0 382u 0 382.001u {vddd})
-vrequest range_request 0 pwl(0 0 344u 0 344.001u {vddd})
+venable enable 0 pwl(0 0 12u 0 12.001u {vddd} 464u {vddd} 464.001u 0 482u 0 482.001u {vddd})
+vrequest range_request 0 pwl(0 0 444u 0 444.001u {vddd})
 
 * SEQUENCER
+* No tuner is attached, so both comparators answer low and the search ends
+* on code 0. The codes and the tuner's controls other than cal_en stay
+* digital.
 .model seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
 .model seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
-aseq_in [clk vddd enable range_request] [d_clk d_rst_n d_enable d_range_request] seq_in
-aseq [d_clk d_rst_n d_enable d_range_request] [d_en d_lpf_rst d_range d_ready] seq_logic
-aseq_out [d_en d_lpf_rst d_range d_ready] [en_raw lpf_rst_raw range_raw ready_raw] seq_out
+aseq_in [clk vddd enable range_request vss vss]
++ [d_clk d_rst_n d_enable d_range_request d_dout_a d_dout_b] seq_in
+aseq [d_clk d_rst_n d_enable d_range_request d_dout_a d_dout_b]
++ [d_en d_lpf_rst d_range d_ready d_cal_en d_cal_pol d_cal_clr d_cal_store d_cal_strobe
++ d_trim_a4 d_trim_a3 d_trim_a2 d_trim_a1 d_trim_a0 d_trim_b4 d_trim_b3 d_trim_b2 d_trim_b1 d_trim_b0] seq_logic
+aseq_out [d_en d_lpf_rst d_range d_ready d_cal_en] [en_raw lpf_rst_raw range_raw ready_raw cal_en_raw] seq_out
 
 * OUTPUT BUFFERS
 xbuf_en en_raw vss vss vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_lpf lpf_rst_raw vss vss vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
 xbuf_range range_raw vss vss vddd vddd range sky130_fd_sc_hd__buf_2
 xbuf_ready ready_raw vss vss vddd vddd ready sky130_fd_sc_hd__buf_2
+xbuf_cal cal_en_raw vss vss vddd vddd cal_en sky130_fd_sc_hd__buf_2
 
 * CLOCK PHASES
 xclk clk en ph1 ph1b ph2 ph2b vddd vss chopclk
@@ -65,24 +72,26 @@ cin_demn demn vss 0.2p
 .csparam low={0.1*vddd}
 
 .control
-save enable range_request range en lpf_rst ready ph1 ph2
+save enable range_request range en lpf_rst ready cal_en ph1 ph2
 option trtol=1
-tran 5n 720u 0 10n
+tran 5n 920u 0 10n
 
 * FIRST WAKE-UP, LOW RANGE
 meas tran t_enable when v(enable)=half rise=1
 meas tran t_en when v(en)=half rise=1
 meas tran t_lpf when v(lpf_rst)=half fall=1
 meas tran t_ready when v(ready)=half rise=1
+meas tran t_cal_end when v(cal_en)=half fall=1
 let en_us = (t_en - t_enable) * 1e6
 let lpf_rst_us = (t_lpf - t_enable) * 1e6
 let ready_us = (t_ready - t_enable) * 1e6
+let cal_us = (t_cal_end - t_en) * 1e6
 
 * RANGE REQUEST
 meas tran t_request when v(range_request)=half rise=1
 meas tran t_drop when v(ready)=half fall=1
 meas tran t_range when v(range)=half rise=1
-meas tran t_lpf_range when v(lpf_rst)=half rise=1 from=344u
+meas tran t_lpf_range when v(lpf_rst)=half rise=1 from=444u
 let ready_drop_ns = (t_drop - t_request) * 1e9
 let range_us = (t_range - t_request) * 1e6
 let lpf_range_us = (t_lpf_range - t_request) * 1e6
@@ -121,17 +130,17 @@ let gap21_ns = (t_ph1_rise - t_ph2_fall) * 1e9
 * ph1's first pulse ends.
 meas tran ph1_idle max v(ph1) from=0 to=19.9u
 meas tran ph2_idle max v(ph2) from=0 to=19.9u
-meas tran ph1_off max v(ph1) from=364.1u to=389.9u
-meas tran ph2_off max v(ph2) from=364.1u to=389.9u
-meas tran t_ph1_resume when v(ph1)=low rise=1 from=389.9u
-meas tran ph2_resume max v(ph2) from=389.9u to=392.4u
+meas tran ph1_off max v(ph1) from=464.1u to=489.9u
+meas tran ph2_off max v(ph2) from=464.1u to=489.9u
+meas tran t_ph1_resume when v(ph1)=low rise=1 from=489.9u
+meas tran ph2_resume max v(ph2) from=489.9u to=492.4u
 let before = (ph1_idle + ph2_idle + abs(ph1_idle - ph2_idle)) / 2
 let after = (ph1_off + ph2_off + abs(ph1_off - ph2_off)) / 2
 let phase_idle_v = (before + after + abs(before - after)) / 2
 let resume_ns = (t_ph1_resume - t_en2) * 1e9
 let ph2_resume_v = ph2_resume
 
-print en_us lpf_rst_us ready_us ready_drop_ns range_us lpf_range_us off_ns range_off_ns
+print en_us lpf_rst_us ready_us cal_us ready_drop_ns range_us lpf_range_us off_ns range_off_ns
 print en2_us range2_us lpf_rst2_us ready2_us
 print gap12_ns gap21_ns phase_idle_v resume_ns ph2_resume_v
 .endc
