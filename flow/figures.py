@@ -12,6 +12,12 @@ PATH_TYPE = re.compile(r"^Path Type: (\w+)\s*$", re.M)
 WORST = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)\s*$", re.M)
 SIDE = {"setup": "max", "hold": "min"}
 
+# Listings that flow/sta.tcl adds after the worst paths, each under its own
+# title line, and the launch and capture edges of the half-period ones.
+TITLES = ("range_request to ready", "rising to falling edge", "falling to rising edge")
+HALF_PERIOD = {"rising to falling edge": ("rise", "fall"), "falling to rising edge": ("fall", "rise")}
+CLOCK_EDGE = re.compile(r"^\s*-?\d+(?:\.\d+)?\s+-?\d+(?:\.\d+)?\s+clock clk \((rise|fall) edge\)\s*$", re.M)
+
 
 class ReportError(Exception):
     pass
@@ -26,6 +32,31 @@ def paths(text):
             raise ReportError(f"slack {value} reported as {match.group(2)}")
         slacks.append(value)
     return slacks
+
+
+def listing(text, title):
+    """Text under one of flow/sta.tcl's title lines, up to the next title or the worst slack."""
+    start = re.search(rf"^{re.escape(title)}$", text, re.M)
+    if not start:
+        raise ReportError(f"no {title} listing")
+    ends = [re.compile(rf"^{re.escape(other)}$", re.M) for other in TITLES if other != title] + [WORST]
+    rest = text[start.end():]
+    stop = len(rest)
+    for end in ends:
+        found = end.search(rest)
+        if found:
+            stop = min(stop, found.start())
+    return rest[:stop]
+
+
+def half_period_path(text, title):
+    """Check that a half-period listing holds a path from the edge its title names to the other."""
+    section = listing(text, title)
+    if not re.search(r"^Startpoint: ", section, re.M):
+        raise ReportError(f"no path timed {title}")
+    edges = CLOCK_EDGE.findall(section)
+    if tuple(edges[:2]) != HALF_PERIOD[title]:
+        raise ReportError(f"the path listed {title} runs from {' to '.join(edges[:2]) or 'no'} edge")
 
 
 def worst_slack(text, check):
@@ -54,12 +85,14 @@ def worst_slack(text, check):
         raise ReportError("a path has no readable slack")
 
     # The range_request to ready bound is a setup figure. Hold on it is false.
-    section = text.partition("\nrange_request to ready\n")[2]
+    section = listing(text, "range_request to ready")
     if check == "setup":
         if not re.search(r"^Startpoint: range_request\b", section, re.M) or \
                 not re.search(r"^Endpoint: ready\b", section, re.M) or \
                 not re.search(r"\bmax_delay\s*$", section, re.M):
             raise ReportError("the range_request to ready max delay is not timed")
+    for title in HALF_PERIOD:
+        half_period_path(text, title)
 
     worst = WORST.findall(text)
     if len(worst) != 1 or worst[0][0] != side:

@@ -49,4 +49,13 @@ note $report "range_request to ready"
 report_checks -path_delay $side -from [get_ports range_request] -to [get_ports ready] \
     -format full -digits 4 >> $report
 
+# So are the worst paths between flops on the two edges of clk, which have
+# half a period for setup. The ports' budgets would hide them otherwise.
+set rising [all_registers -rise_clock clk -edge_triggered]
+set falling [all_registers -fall_clock clk -edge_triggered]
+note $report "rising to falling edge"
+report_checks -path_delay $side -from $rising -to $falling -format full -digits 4 >> $report
+note $report "falling to rising edge"
+report_checks -path_delay $side -from $falling -to $rising -format full -digits 4 >> $report
+
 report_worst_slack -$side -digits 4 >> $report

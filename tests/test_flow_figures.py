@@ -87,6 +87,64 @@ Path Type: max
 worst slack max 3.2097
 """
 
+RISE_TO_FALL_SETUP = """\
+rising to falling edge
+Startpoint: step[0]$_DFFE_PN0P_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: trim_b[4]$_DFFE_NN0P_
+          (falling edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+
+    Delay      Time   Description
+-------------------------------------------------------------
+   0.0000    0.0000   clock clk (rise edge)
+   0.6845    0.6845   clock network delay (propagated)
+   0.9155    1.6000 ^ step[0]$_DFFE_PN0P_/Q (sky130_fd_sc_hd__dfrtp_1)
+   0.0001    5.0220 v trim_b[4]$_DFFE_NN0P_/D (sky130_fd_sc_hd__dfrtn_1)
+             5.0220   data arrival time
+
+2500.0000 2500.0000   clock clk (fall edge)
+   0.6078 2500.6077   clock network delay (propagated)
+  -0.3739 2500.0193   library setup time
+          2500.0193   data required time
+-------------------------------------------------------------
+          2500.0193   data required time
+            -5.0220   data arrival time
+-------------------------------------------------------------
+          2494.9973   slack (MET)
+
+
+"""
+
+FALL_TO_RISE_SETUP = """\
+falling to rising edge
+Startpoint: armed$_DFFE_NN0P_ (falling edge-triggered flip-flop clocked by clk)
+Endpoint: count[5]$_DFFE_PN0P_ (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: max
+
+    Delay      Time   Description
+-------------------------------------------------------------
+2500.0000 2500.0000   clock clk (fall edge)
+   0.6578 2500.6577   clock network delay (propagated)
+   0.0000 2502.8904 v count[5]$_DFFE_PN0P_/D (sky130_fd_sc_hd__dfrtp_1)
+          2502.8904   data arrival time
+
+5000.0000 5000.0000   clock clk (rise edge)
+   0.6110 5000.6113   clock network delay (propagated)
+  -0.2702 5000.1265   library setup time
+          5000.1265   data required time
+-------------------------------------------------------------
+          5000.1265   data required time
+          -2502.8904   data arrival time
+-------------------------------------------------------------
+          2497.2361   slack (MET)
+
+
+"""
+
+SETUP = SETUP.replace("worst slack max", RISE_TO_FALL_SETUP + FALL_TO_RISE_SETUP + "worst slack max")
+
 HOLD = """\
 check hold
 corner fast
@@ -119,6 +177,54 @@ Path Type: min
 
 range_request to ready
 No paths found.
+rising to falling edge
+Startpoint: enable_meta$_DFF_PN0_
+            (rising edge-triggered flip-flop clocked by clk)
+Endpoint: armed$_DFFE_NN0P_ (falling edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: min
+
+    Delay      Time   Description
+-------------------------------------------------------------
+5000.0000 5000.0000   clock clk (rise edge)
+   0.2337 5000.2339   clock network delay (propagated)
+   0.0000 5000.5859 ^ armed$_DFFE_NN0P_/D (sky130_fd_sc_hd__dfrtn_1)
+          5000.5859   data arrival time
+
+2500.0000 2500.0000   clock clk (fall edge)
+   0.0561 2500.3821   library hold time
+          2500.3821   data required time
+-------------------------------------------------------------
+          2500.3821   data required time
+          -5000.5859   data arrival time
+-------------------------------------------------------------
+          2500.2036   slack (MET)
+
+
+falling to rising edge
+Startpoint: armed$_DFFE_NN0P_ (falling edge-triggered flip-flop clocked by clk)
+Endpoint: lpf_rst$_DFFE_PN1P_ (rising edge-triggered flip-flop clocked by clk)
+Path Group: clk
+Path Type: min
+
+    Delay      Time   Description
+-------------------------------------------------------------
+2500.0000 2500.0000   clock clk (fall edge)
+   0.2500 2500.2500   clock network delay (propagated)
+   0.0000 2500.6000 ^ lpf_rst$_DFFE_PN1P_/D (sky130_fd_sc_hd__dfrtp_1)
+          2500.6000   data arrival time
+
+   0.0000    0.0000   clock clk (rise edge)
+   0.2500    0.2500   clock network delay (propagated)
+   0.0000    0.2514   library hold time
+          0.2514   data required time
+-------------------------------------------------------------
+          0.2514   data required time
+          -2500.6000   data arrival time
+-------------------------------------------------------------
+          2500.3486   slack (MET)
+
+
 worst slack min 0.0966
 """
 
@@ -160,6 +266,28 @@ def test_sign_against_verdict_fails():
 def test_worst_slack_must_match_worst_path():
     with pytest.raises(ReportError):
         worst_slack(SETUP.replace("worst slack max 3.2097", "worst slack max 4995.6816"), "setup")
+
+
+@pytest.mark.parametrize("report, check", [(SETUP, "setup"), (HOLD, "hold")])
+@pytest.mark.parametrize("title", ["rising to falling edge", "falling to rising edge"])
+def test_lost_half_period_path_fails(report, check, title):
+    head, _, tail = report.partition(title + "\n")
+    rest = tail[tail.index("\n\n\n") + 3:]
+    with pytest.raises(ReportError, match=title):
+        worst_slack(head + title + "\nNo paths found.\n" + rest, check)
+
+
+def test_missing_half_period_listing_fails():
+    text = SETUP.replace(FALL_TO_RISE_SETUP, "")
+    with pytest.raises(ReportError, match="falling to rising edge"):
+        worst_slack(text, "setup")
+
+
+def test_half_period_path_on_one_edge_fails():
+    text = SETUP.replace("2500.0000 2500.0000   clock clk (fall edge)\n   0.6078",
+                         "5000.0000 5000.0000   clock clk (rise edge)\n   0.6078")
+    with pytest.raises(ReportError, match="rise to rise"):
+        worst_slack(text, "setup")
 
 
 def test_lost_range_request_path_fails():
