@@ -59,11 +59,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **High-range wake-up restarted the count.** A low enable cleared range, so a wake-up with the high range requested loaded range through the range-change path one edge after en and restarted the count. lpf_rst and ready then came 5 us later than in the low range (logic probe bench at tt, range2_us 13 and ready2_us 333), and the range mux switched while the channel was starting. While en is low, range now loads from the first synchronizer stage, so it takes the requested value on the edge that raises en (range2_us 8.0, ready2_us 328.0). A change of range while awake still drops ready at once, clears the ready register first, raises lpf_rst for 8 cycles and restarts the count.
 - **Outputs unknown in Icarus with the clear low from time zero.** With rst_n or enable set low at time zero, the asynchronous clear never sees an edge in Icarus, so every flop and output stays x. The gates clear on the level, so this is a simulation effect. A second asynchronous input in the RTL would avoid it, but Yosys with slang refuses two asynchronous loads. Both benches therefore hold every input unknown for the first nanosecond, as before power-up.
 - **$isunknown misread in Icarus.** Inside an automatic function, $isunknown({en, lpf_rst, range, ready}) returned true for the known value 1001 in Icarus 13. The reset test compares the reduction XOR with 1'bx instead.
+- **Ungated ready passed the search bench.** A sequencer that raised ready without waiting for the end of the search passed every case, because ready comes at 80 cycles and the search ends at 22. The gate only acts when READY_CYCLES is shorter than the search. The high-end fixture of the sequencer bench now runs with READY_CYCLES of 10 and must raise ready on the first edge after its search. With the gate removed, that case fails 36 checks.
+- **Icarus crash on a string concatenation.** vvp stopped with a segmentation fault in of_CONCAT_VEC4 the first time the bench cleared a fixture unit. The message was built as `u == CHANNEL ? when : {unit_name(u), " ", when}`, and Icarus 13 compiled the string concatenation inside the conditional as a vector one. The message is now built with $sformatf. A conditional between two string literals of different length also pads the shorter one with spaces, so such labels are chosen with if and else.
+- **Sequencer bench three times slower with the fixtures.** The three search fixtures added three models stepping at 10 ns, and the bench ran for 2 min 22 s against 48 s. Only their comparators are read, so the fixtures now take a 500 ns step. Its ticks still fall half a step away from every clock edge. The bench takes 84 s.
+- **Planted search fault.** The patch tests/faults/sequencer_search_inverted.patch keeps each bit from the inverted comparator answer. The sequencer bench then fails 5570 checks, the first at the channel's bit 3 (codes 24 and 24 under test where 8 and 8 are due).
 
 ## Sequencer flow
 
 - **Range request bound swamped by port budgets.** With 1000 ns input and output delays on range_request and ready, the 5 ns max delay between them read -1996 ns of slack, because OpenSTA adds the input delay and subtracts the output delay inside a max-delay check. The two ports now take zero budget against clk, so the max delay alone bounds the path.
 - **False alarms on unconnected pins.** The check for loaded nets without parasitics flagged unconnected pins (the clock load cell's output, the tie cell's LO), whose net OpenSTA returns as NULL. These pins are skipped. With one net cut from the SPEF, the check still fails.
+- **Half-period paths hidden behind the ports.** The search adds 14 falling-edge flops. The first listings of paths from one edge of clk to the other, taken between the clock's edges, showed only port paths (enable's recovery at a code flop, dout_b into trim_b), because the 1000 ns port budgets leave less slack than any path inside. The listings now run between the rising-edge and the falling-edge flops (step to trim_b at 2495.0 ns of setup slack, armed to count at 2497.2 ns), and the flow figures fail when either listing holds no path or a path on one edge.
 
 ## Model
 
