@@ -27,8 +27,10 @@ module sequencer #(
 
     localparam int COUNT_BITS = $clog2(READY_CYCLES + 1);
 
-    // Search steps are counted from the edge that raises en. Bit 4 starts at
-    // FIRST, each bit takes four periods, and the strobe of bit 0 comes at LAST.
+    // Search steps are counted in rising edges from the one that raises en.
+    // Bit 4 starts at FIRST and the strobe of bit 0 comes at LAST. Each bit
+    // takes four periods (P1 to P4), with rising edges E1 to E4 and falling
+    // edges F1 to F4.
     localparam int FIRST       = SETTLE_CYCLES;
     localparam int LAST        = FIRST + 20;
     localparam int SEARCH_BITS = $clog2(LAST + 2);
@@ -119,10 +121,11 @@ module sequencer #(
     end
 
     // FALLING-EDGE EVENTS
-    // The comparators are read, the codes move and the CL nodes are released
-    // half a period away from the strobe and from the end of each
-    // integration. armed is set from the first synchronizer stage, which has
-    // settled by then, and is always up before en rises.
+    // The comparators are read, the codes move and the CL nodes are reset
+    // half a period away from the strobe, the store and the start of each
+    // integration, so that none of them races another. armed is set from the
+    // first synchronizer stage, which has settled by then, and is always up
+    // before en rises.
     always_ff @(negedge clk or negedge clear_n) begin
         if (!clear_n) begin
             armed      <= 1'b0;
