@@ -24,12 +24,15 @@ The analog channel is the subcircuit cuechop (cells/cuechop.spice). The subcircu
 | en | in | Bias and channel enable, active high |
 | lpf_rst | in | Holds the low-pass at vcm while high |
 | range | in | High for the high range, low for the low range |
+| trim_a0..trim_a4, trim_b0..trim_b4 | in | Capacitor codes of sections A and B, least significant bit first |
+| cal_en, cal_pol, cal_clr, cal_store, cal_strobe | in | Calibration phases from the sequencer |
+| dout_a, dout_b | out | Decisions of the calibration comparators, vss to vddd |
 | vcm | out | Internal common mode, 0.26 vdda, for the output's load |
 | vdda | supply | Analog supply |
 | vddd | supply | Supply of the clock driver and the switches' logic |
 | vss | supply | Ground |
 
-The sequencer (rtl/sequencer.sv, sky130_fd_sc_hd) drives en, lpf_rst and range.
+The sequencer (rtl/sequencer.sv, sky130_fd_sc_hd) drives en, lpf_rst, range, the codes and the calibration phases.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -37,7 +40,10 @@ The sequencer (rtl/sequencer.sv, sky130_fd_sc_hd) drives en, lpf_rst and range.
 | rst_n | in | Asynchronous reset, active low |
 | enable | in | Wake-up request, asynchronous |
 | range_request | in | 1 for the high range, asynchronous |
+| dout_a, dout_b | in | From the channel's comparators |
 | en, lpf_rst, range | out | To the channel's pins of the same names |
+| trim_a[4:0], trim_b[4:0] | out | Codes found at wake-up, held until enable falls |
+| cal_en, cal_pol, cal_clr, cal_store, cal_strobe | out | Calibration phases |
 | ready | out | The output has settled in the range now in force |
 
 ## Operating conditions
@@ -99,9 +105,25 @@ Gm compression of section B exceeds its 1% target at slow_cold. The centre frequ
 
 ## Wake-up
 
-The sequencer counts rising edges of clk. A rising enable passes two synchronizing flip-flops, then en rises and the bias starts. lpf_rst stays high for 8 clock cycles (40 us), which holds the low-pass at vcm while the sections settle. ready rises at 64 cycles (320 us after en). A falling enable or rst_n clears every output at once, without the clock, so the channel powers down even if the clock has stopped.
+The sequencer counts rising edges of clk. A rising enable passes two synchronizing flip-flops, then en rises, the bias starts and cal_en rises. After one settling period the sequencer runs the calibration of both sections side by side, one bit of each code every four clock periods, most significant first, while lpf_rst holds the low-pass at vcm. cal_en falls 21.5 periods after en, lpf_rst falls at the next rising edge, and ready rises 80 cycles after en (400 us). A falling enable or rst_n clears every output and both codes at once, without the clock, so the channel powers down even if the clock has stopped, and the next wake-up searches again.
 
-A change of range_request passes the same flip-flops. ready falls at once, without the clock, while range_request differs from range, so a read right after a range request never returns the old range's ready. The change then raises lpf_rst for 8 cycles and restarts the count, because the output moves by 20 dB.
+A change of range_request passes the same flip-flops. ready falls at once, without the clock, while range_request differs from range, so a read right after a range request never returns the old range's ready. The change then raises lpf_rst for 8 cycles and restarts the count, because the output moves by 20 dB. A change of range keeps the codes.
+
+## Calibration
+
+Each section's capacitors are a fixed MOS capacitor and five binary banks of the same device, switched by their channel terminal (on at vdda, off at vss with only the depletion capacitance left). Codes 0 to 31 span 0.78 to 1.30 of the capacitance that gives 200 kHz at tt, in steps of 1.3% to 2.2% of f0, and a higher code lowers f0. The code moves only DC terminals, so no switch sits in series with a signal node.
+
+At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds.
+
+| Signal | Direction | Meaning |
+|---|---|---|
+| trim_a[4:0], trim_b[4:0] | in | codes of sections A and B, from the sequencer |
+| cal_en | in | tuner on, output nodes held |
+| cal_pol | in | sign of the held difference |
+| cal_clr | in | CL nodes shorted |
+| cal_store | in | comparators store the first integration while high |
+| cal_strobe | in | comparators decide on its rise |
+| dout_a, dout_b | out | 1 while a section's f0 is above the target, valid while cal_strobe is high |
 
 ## Power-down
 
