@@ -41,7 +41,7 @@ The plan was reviewed before the circuits were designed, and again after a check
      - A sequencer that keeps its count when enable falls raises ready at once on the next wake-up, long before the output settles; with the clock stopped en never fell.
      - ready false, power-down lost
      - A low enable clears the sequencer at once without the clock; its rise passes two flip-flops.
-     - sequencer bench, row sequencer_bench (two wake-ups, enable dropped at counts 3, 30, 63 and 64, short pulses, rst_n in mid-count, the clock stopped low and high); chain bench (ready_margin_us)
+     - sequencer bench, row sequencer_bench (two wake-ups, enable dropped at counts 3, 30, 79 and 80 and at seven points of the search, short pulses, rst_n in mid-count, the clock stopped low and high); chain bench (ready_margin_us)
    * - R7
      - A range change while ready is high left ready high while the output moves by 20 dB.
      - ready false
