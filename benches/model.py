@@ -81,7 +81,14 @@ def deck(template, includes, header, netlist):
     lines = (ROOT / template).read_text().split("\n")
     head = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     head += [f'.include "{ROOT / name}"' for name in includes]
-    return "\n".join(head + lines[1:]).replace("$ROOT", str(ROOT))
+    body = []
+    for line in lines[1:]:
+        # The project's own included pieces name $ROOT inside, which ngspice
+        # does not expand, so they are inlined here.
+        if line.startswith(".include $ROOT/"):
+            line = (ROOT / line.split("$ROOT/", 1)[1]).read_text()
+        body.append(line)
+    return "\n".join(head + body).replace("$ROOT", str(ROOT))
 
 
 def run(command, log, what, folder):

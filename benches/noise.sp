@@ -16,6 +16,11 @@ vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
 cwire_vbp vbp 0 150f
 
+* SEQUENCER CLOCK THROUGH A KIT INVERTER
+* Only the calibration search uses it; the switches stay on their straight phase.
+vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 2.5u 5u)
+xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
+
 * HELD PHASES
 vph1 ph1 0 dc {vddd}
 vph1b ph1b 0 dc 0
@@ -39,7 +44,7 @@ xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
 xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
 
 .control
-save dout_a dout_b vddd
+save vddd cal_en trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
 .include $ROOT/benches/calibration.ctl
 * Three points, the middle one at 200 kHz
 noise v(muxp, muxn) vdet lin 3 190k 210k
