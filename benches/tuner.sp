@@ -1,0 +1,227 @@
+cuechop tuner: threshold of both section comparators, held-level buffers and current
+
+.include cells/tuner.spice
+
+* DECISION PARAMETERS
+* ka and kb set each section's CL swing against its ideal threshold, the
+* section's a times the nominal dV (vdd / 34.5). offset is a common term added
+* to both integrations. gload scales the sections' gm3 currents into the held
+* nodes (1 is each section's own gm3, 0 none, -1 reversed).
+.param ka=0 kb=0 offset=0 gload=1
+.param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)}
+.param xa={aa*dvnom*(1+ka)} xb={ab*dvnom*(1+kb)} vcl={0.26*vdd}
+.param gm3a={15u*gload} gm3b={30u*gload}
+
+* SUPPLIES
+* The tuner has its own supplies, so that its current is read alone.
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+vbench vbench 0 {vddd}
+
+* CONTROLS THROUGH KIT BUFFERS
+* One decision on a 5 us clock from E1 = 5 us: pol = 0 and store at F1, first
+* integration from E2, store falls at E3, pol = 1 at F3, second integration
+* from E4, strobe at the next E1 until the next E2, and store rises again at
+* the next F1 as the following decision would have it.
+vcal_src cal_src 0 pwl(0 0 1u 0 1.001u {vddd})
+vpol_src pol_src 0 pwl(0 {vddd} 7.5u {vddd} 7.501u 0 17.5u 0 17.501u {vddd})
+vstore_src store_src 0 pwl(0 0 7.5u 0 7.501u {vddd} 15u {vddd} 15.001u 0 27.5u 0 27.501u {vddd})
+vstrobe_src strobe_src 0 pwl(0 0 25u 0 25.001u {vddd})
+xbuf_cal cal_src 0 0 vbench vbench cal_en sky130_fd_sc_hd__buf_2
+xbuf_pol pol_src 0 0 vbench vbench pol sky130_fd_sc_hd__buf_2
+xbuf_store store_src 0 0 vbench vbench store sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_src 0 0 vbench vbench strobe sky130_fd_sc_hd__buf_2
+
+* INTEGRATION SHAPES
+* Each rises over exactly one clock period, holds 0.3 us for the comparator
+* and falls as the section's clear would pull the CL nodes together.
+vshape1 shape1 0 pwl(0 0 10u 0 15u 1 15.3u 1 15.5u 0)
+vshape2 shape2 0 pwl(0 0 20u 0 25u 1 25.3u 1 25.5u 0)
+
+* SECTION A
+* CL nodes from bench sources, output nodes on their capacitors held from
+* hp and hn through the section's switches, and gm3's current into them.
+bclpa clpa 0 v = {vcl} + 0.5 * (({offset} - {xa}) * v(shape1) + ({offset} + {xa}) * v(shape2))
+bclna clna 0 v = {vcl} - 0.5 * (({offset} - {xa}) * v(shape1) + ({offset} + {xa}) * v(shape2))
+xholdpa outpa cal_en hp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdna outna cal_en hn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+coutpa outpa 0 25p
+coutna outna 0 25p
+bgm3pa outpa 0 i = {gm3a} * (v(clpa) - v(clna))
+bgm3na outna 0 i = -{gm3a} * (v(clpa) - v(clna))
+
+* SECTION B
+bclpb clpb 0 v = {vcl} + 0.5 * (({offset} - {xb}) * v(shape1) + ({offset} + {xb}) * v(shape2))
+bclnb clnb 0 v = {vcl} - 0.5 * (({offset} - {xb}) * v(shape1) + ({offset} + {xb}) * v(shape2))
+xholdpb outpb cal_en hp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdnb outnb cal_en hn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+coutpb outpb 0 20p
+coutnb outnb 0 20p
+bgm3pb outpb 0 i = {gm3b} * (v(clpb) - v(clnb))
+bgm3nb outnb 0 i = -{gm3b} * (v(clpb) - v(clnb))
+
+* TUNER UNDER TEST
+xdut cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hp hn dout_a dout_b vdda vddd 0 tuner
+cdout_a dout_a 0 5f
+cdout_b dout_b 0 5f
+
+* STATIC TUNER FOR THE OUTPUT IMPEDANCE
+* Enabled with pol = 1 and store high, both sections' output nodes on hp,
+* and a DC load current with an AC probe on hp.
+vzdda zdda 0 {vdd}
+vzddd zddd 0 {vddd}
+vzen zen 0 {vddd}
+vzpol zpol 0 {vddd}
+vzstore zstore 0 {vddd}
+vzstrobe zstrobe 0 0
+vzcl zcl 0 {vcl}
+xzout zen zpol zstore zstrobe zcl zcl zpa zna zcl zcl zpb znb zhp zhn zda zdb zdda zddd 0 tuner
+xzholdpa zpa zen zhp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdna zna zen zhn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdpb zpb zen zhp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdnb znb zen zhn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+czpa zpa 0 25p
+czna zna 0 25p
+czpb zpb 0 20p
+cznb znb 0 20p
+izload zhp 0 dc 6u ac 1
+
+.control
+set noaskquit
+option numdgt=7
+option method=gear
+
+* IDLE CURRENT
+* At time zero cal_en is low, so the operating point is power-down. Each
+* figure is kept in a variable, because vectors stay behind in their plot.
+op
+let idle_ua = -(i(vvdda) + i(vvddd)) * 1e6
+print idle_ua
+let vdd_now = v(vdda)
+let vddd_now = v(vddd)
+set vdd_text = "$&vdd_now"
+set vddd_text = "$&vddd_now"
+
+* OUTPUT IMPEDANCE
+* The largest impedance of hp from 1 Hz to 100 kHz, the buffer sinking and
+* then sourcing 6 uA.
+ac dec 20 1 100k
+let zmag = abs(v(zhp))
+meas ac zsink max zmag
+set zsink_text = "$&zsink"
+alter @izload[dc] = -6u
+ac dec 20 1 100k
+let zmag = abs(v(zhp))
+meas ac zsource max zmag
+let buffer_rout_ohm = zsource
+if $zsink_text gt zsource
+  let buffer_rout_ohm = $zsink_text
+end
+print buffer_rout_ohm
+
+* THRESHOLD SEARCH
+* One decision a run, and a bisection on both sections' swings at once, from
+* -20% to +8% of the nominal threshold in steps of 0.03%, since the held
+* difference sags under the load current. The
+* threshold is taken against a times the held difference that the section's
+* output node carried on average over the two integrations, which is what gm4
+* integrates. Cases: no offset, +20 mV and -20 mV on both integrations, then
+* no load current and a reversed one.
+set worst_a = 0
+set worst_b = 0
+foreach case 0 1 2 3 4
+  alterparam offset = 0
+  alterparam gload = 1
+  if $case eq 1
+    alterparam offset = 0.02
+  end
+  if $case eq 2
+    alterparam offset = -0.02
+  end
+  if $case eq 3
+    alterparam gload = 0
+  end
+  if $case eq 4
+    alterparam gload = -1
+  end
+  set lo_a = -0.2
+  set hi_a = 0.08
+  set lo_b = -0.2
+  set hi_b = 0.08
+  repeat 10
+    let ka_now = ($lo_a + $hi_a) / 2
+    let kb_now = ($lo_b + $hi_b) / 2
+    set ka_text = "$&ka_now"
+    set kb_text = "$&kb_now"
+    alterparam ka = $ka_text
+    alterparam kb = $kb_text
+    reset
+    tran 50n 30u
+    meas tran da find v(dout_a) at=29.9u
+    meas tran db find v(dout_b) at=29.9u
+    if da gt $vddd_text / 2
+      set hi_a = $ka_text
+    else
+      set lo_a = $ka_text
+    end
+    if db gt $vddd_text / 2
+      set hi_b = $kb_text
+    else
+      set lo_b = $kb_text
+    end
+  end
+
+  * THRESHOLD AGAINST THE MEAN HELD DIFFERENCE
+  let vda = v(outpa) - v(outna)
+  let vdb = v(outpb) - v(outnb)
+  meas tran a1 avg vda from=10u to=15u
+  meas tran a2 avg vda from=20u to=25u
+  meas tran b1 avg vdb from=10u to=15u
+  meas tran b2 avg vdb from=20u to=25u
+  meas tran a1end find vda at=14.99u
+  meas tran a2end find vda at=24.99u
+  meas tran a1start find vda at=10.01u
+  meas tran a2start find vda at=20.01u
+  let dvnom = $vdd_text / 34.5
+  let dva = (a2 - a1) / 2
+  let dvb = (b2 - b1) / 2
+  let drift_pct = 100 * ((a2end - a1end) - (a2start - a1start)) / (2 * dva)
+  let kth_a = ($lo_a + $hi_a) / 2
+  let kth_b = ($lo_b + $hi_b) / 2
+  let err_a = 100 * ((1 + kth_a) * dvnom / dva - 1)
+  let err_b = 100 * ((1 + kth_b) * dvnom / dvb - 1)
+  echo case $case
+  print kth_a kth_b dva dvb drift_pct err_a err_b
+  if kth_a lt -0.199 or kth_a gt 0.079
+    echo threshold of section A outside the search
+    let err_a = 1000
+  end
+  if kth_b lt -0.199 or kth_b gt 0.079
+    echo threshold of section B outside the search
+    let err_b = 1000
+  end
+  if abs(err_a) gt abs($worst_a)
+    set worst_a = "$&err_a"
+  end
+  if abs(err_b) gt abs($worst_b)
+    set worst_b = "$&err_b"
+  end
+
+  * CURRENT AND POLARITY SETTLING ON THE FIRST CASE
+  if $case eq 0
+    meas tran cal_vdda avg i(vvdda) from=5u to=30u
+    meas tran cal_vddd avg i(vvddd) from=5u to=30u
+    let cal_ua = -(cal_vdda + cal_vddd) * 1e6
+    print cal_ua
+    let pol_err = abs(vda - a2start)
+    let pol_band = 0.001 * dva
+    meas tran pol_last when pol_err=pol_band cross=last from=17.5u to=20u
+    let pol_settle_us = (pol_last - 17.5u) * 1e6
+    print pol_settle_us
+  end
+end
+let threshold_err_a_pct = $worst_a
+let threshold_err_b_pct = $worst_b
+print threshold_err_a_pct threshold_err_b_pct
+.endc
+.end

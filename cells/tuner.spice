@@ -1,0 +1,642 @@
+.subckt tuner cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hp hn dout_a dout_b vdda vddd vss
+
+* CONTROL
+xinven enb cal_en vddd vss tuner_inv
+xinvenb en enb vddd vss tuner_inv
+xinvpol polb pol vddd vss tuner_inv
+xinvpolb poli polb vddd vss tuner_inv
+
+* STORE SEQUENCE
+* The ties open in signal order, Np and Nn first, then the second stage's
+* inputs, then the latch's, so that each switch's charge is stored by the
+* stage behind it. The later ties stay closed from power-down until the
+* first store has been armed, so that their nodes do not wake up far from
+* vl and dump their charge on it at the first store.
+xnstore s1b store en vddd vss tuner_nand2
+xinvs1 s1 s1b vddd vss tuner_inv
+xdly1a d1a s1 vddd vss tuner_slow
+xdly1b d1b d1a vddd vss tuner_slow
+xnorarm armed enb armedb vddd vss tuner_nor2
+xnorarmb armedb s1 armed vddd vss tuner_nor2
+xnor2 s2b d1b armedb vddd vss tuner_nor2
+xinvs2 s2 s2b vddd vss tuner_inv
+xdly2a d2a s2 vddd vss tuner_slow
+xdly2b d2b d2a vddd vss tuner_slow
+xnor3 s3b d2b armedb vddd vss tuner_nor2
+xinvs3 s3 s3b vddd vss tuner_inv
+
+* SAMPLE AND LATCH CLOCK
+* The plates are released at the rise of strobe, which freezes the end of the
+* second integration, and are joined again when store rises. The latch fires
+* after the preamplifier has settled on the frozen input, a fixed charge time
+* of the delay capacitor from the preamplifier's own bias.
+xinvstore storeb store vddd vss tuner_inv
+xnplate plate strobe en storeb vddd vss tuner_nand3
+xnstrobe strobeb strobe en vddd vss tuner_nand2
+xdlysw dlysrc strobeb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge switch
+xdlysrc dly pbias dlysrc vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the bias diode
+xdlyrst dly strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the delay capacitor while strobe is low
+xcdly1 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 16 units, 0.7 pF, about 1.3 us to the sense threshold at tt
+xcdly2 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly3 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly4 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly5 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly6 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly7 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly8 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly9 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly10 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly11 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly12 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly13 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly14 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly15 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcdly16 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xdlysp dlyb dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the input ramps slowly
+xdlysn dlyb dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the input ramps slowly
+xnorclk lclk dlyb strobeb vddd vss tuner_nor2
+
+* BIAS
+* A resistor into a diode, switched at the top. Every mirror gate is pulled
+* to its off rail in power-down.
+xrefsw rtop enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xrref rtop nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=300 $ 2.2 MOhm, 0.5 uA at tt
+xndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode, 0.5 uA
+xnpmir pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the pfet diode
+xpdio pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet reference diode, 0.5 uA
+xpdnb nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
+xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
+
+* INPUT LEVELS
+* A second divider, so that the charge which the comparators' ties take at
+* each store never reaches the held levels. Np and Nn draw the charge of Cs
+* and Cr at wake-up, so their level vb comes from a follower, which sources
+* fast. The later stages' ties take only their coupling capacitors' charge
+* and sit on vl directly.
+xlvlsw l10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xrlvl10 l10 l9 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ 0.74 MOhm, 0.24 uA for the string at tt
+xrlvl9 l9 l8 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl8 l8 l7 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl7 l7 l6 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl6 l6 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl5 l5 l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl4 l4 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl3 l3 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl2 l2 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl1 l1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xcvl l5 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds vl = vdda / 2 against the ties
+xcvg l7 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds the follower's gate
+xvbfol vdda l7 vb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vb = 0.7 vdda less one low-Vt drop, 0.7 V to 1.05 V over the corners
+xvbsnk vb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+
+* HELD-LEVEL DIVIDER
+* 69 equal units, the bias cell's 6 of 23 taken three times, so that vc is
+* tap 18 and the two levels sit one unit either side (dV = vdda / 34.5).
+xdivsw t69 enb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 kOhm, 0.07% of the string
+xrdiv69 t69 t68 vss sky130_fd_pr__res_high_po_0p35 l=45 $ 46 kOhm, 3.2 MOhm and 0.57 uA for the string at tt
+xrdiv68 t68 t67 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv67 t67 t66 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv66 t66 t65 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv65 t65 t64 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv64 t64 t63 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv63 t63 t62 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv62 t62 t61 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv61 t61 t60 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv60 t60 t59 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv59 t59 t58 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv58 t58 t57 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv57 t57 t56 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv56 t56 t55 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv55 t55 t54 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv54 t54 t53 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv53 t53 t52 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv52 t52 t51 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv51 t51 t50 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv50 t50 t49 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv49 t49 t48 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv48 t48 t47 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv47 t47 t46 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv46 t46 t45 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv45 t45 t44 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv44 t44 t43 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv43 t43 t42 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv42 t42 t41 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv41 t41 t40 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv40 t40 t39 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv39 t39 t38 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv38 t38 t37 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv37 t37 t36 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv36 t36 t35 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv35 t35 t34 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv34 t34 t33 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv33 t33 t32 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv32 t32 t31 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv31 t31 t30 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv30 t30 t29 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv29 t29 t28 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv28 t28 t27 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv27 t27 t26 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv26 t26 t25 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv25 t25 t24 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv24 t24 t23 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv23 t23 t22 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv22 t22 t21 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv21 t21 t20 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv20 t20 t19 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv19 t19 t18 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv18 t18 t17 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv17 t17 t16 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv16 t16 t15 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv15 t15 t14 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv14 t14 t13 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv13 t13 t12 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv12 t12 t11 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv11 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv10 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv9 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv8 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv7 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv6 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv5 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=45
+xrdiv1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
+
+* POLARITY
+* The levels swap ahead of the buffers, so that each buffer's offset stays
+* on its own output.
+xpolpa bufinp poli t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hp high
+xpolpb bufinp polb t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hp low
+xpolna bufinn poli t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hn low
+xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hn high
+
+* BUFFERS
+xbufp bufinp hp pbias nbias en enb vdda vss tuner_buf
+xbufn bufinn hn pbias nbias en enb vdda vss tuner_buf
+
+* SECTION A SENSE PLATES
+* Each plate has its own switch, closed except while the end of the
+* second integration is held for the latch.
+xswscpa scpa plate clpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswscna scna plate clna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsrona srona plate outna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsropa sropa plate outpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsrhna srhna plate hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsrhpa srhpa plate hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+
+* SECTION A CS, 9 UNITS A SIDE
+* c0 is the top plate, on the comparator node.
+xcsap1 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsap2 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap3 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap4 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap5 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap6 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap7 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap8 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap9 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan1 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsan2 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan3 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan4 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan5 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan6 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan7 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan8 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan9 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* SECTION A CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
+* Half of Cr on each side of the section's hold switch, so that the
+* switch's drop, which ramps with the load current, enters the threshold
+* at its mean over the integration, as it enters gm4.
+xcrsrona1 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsrona2 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona3 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona4 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona5 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona6 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona7 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona8 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona9 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona10 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona11 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona12 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona13 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona14 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona15 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona16 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona17 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona18 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona19 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona20 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona21 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona22 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona23 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona24 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona25 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona26 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona27 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrona28 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa1 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsropa2 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa3 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa4 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa5 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa6 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa7 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa8 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa9 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa10 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa11 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa12 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa13 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa14 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa15 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa16 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa17 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa18 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa19 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa20 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa21 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa22 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa23 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa24 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa25 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa26 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa27 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropa28 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna1 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsrhna2 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna3 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna4 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna5 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna6 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna7 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna8 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna9 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna10 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna11 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna12 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna13 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna14 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna15 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna16 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna17 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna18 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna19 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna20 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna21 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna22 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna23 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna24 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna25 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna26 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna27 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhna28 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa1 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsrhpa2 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa3 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa4 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa5 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa6 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa7 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa8 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa9 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa10 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa11 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa12 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa13 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa14 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa15 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa16 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa17 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa18 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa19 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa20 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa21 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa22 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa23 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa24 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa25 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa26 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa27 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpa28 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* SECTION A COMPARATOR
+xcmpa npa nna vb l5 s1 s2 s3 lclk dout_a nbias en enb vdda vddd vss tuner_cmp
+
+* SECTION B SENSE PLATES
+* Each plate has its own switch, closed except while the end of the
+* second integration is held for the latch.
+xswscpb scpb plate clpb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswscnb scnb plate clnb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsronb sronb plate outnb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsropb sropb plate outpb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsrhnb srhnb plate hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xswsrhpb srhpb plate hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+
+* SECTION B CS, 18 UNITS A SIDE
+* c0 is the top plate, on the comparator node.
+xcsbp1 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsbp2 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp3 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp4 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp5 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp6 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp7 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp8 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp9 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp10 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp11 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp12 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp13 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp14 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp15 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp16 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp17 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp18 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn1 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsbn2 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn3 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn4 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn5 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn6 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn7 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn8 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn9 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn10 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn11 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn12 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn13 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn14 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn15 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn16 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn17 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn18 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* SECTION B CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
+* Half of Cr on each side of the section's hold switch, so that the
+* switch's drop, which ramps with the load current, enters the threshold
+* at its mean over the integration, as it enters gm4.
+xcrsronb1 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsronb2 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb3 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb4 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb5 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb6 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb7 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb8 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb9 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb10 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb11 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb12 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb13 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb14 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb15 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb16 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb17 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb18 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb19 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb20 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb21 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb22 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb23 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb24 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb25 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb26 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb27 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsronb28 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb1 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsropb2 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb3 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb4 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb5 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb6 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb7 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb8 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb9 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb10 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb11 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb12 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb13 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb14 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb15 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb16 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb17 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb18 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb19 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb20 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb21 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb22 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb23 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb24 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb25 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb26 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb27 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsropb28 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb1 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsrhnb2 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb3 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb4 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb5 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb6 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb7 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb8 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb9 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb10 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb11 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb12 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb13 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb14 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb15 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb16 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb17 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb18 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb19 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb20 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb21 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb22 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb23 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb24 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb25 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb26 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb27 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhnb28 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb1 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrsrhpb2 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb3 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb4 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb5 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb6 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb7 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb8 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb9 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb10 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb11 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb12 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb13 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb14 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb15 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb16 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb17 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb18 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb19 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb20 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb21 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb22 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb23 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb24 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb25 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb26 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb27 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrsrhpb28 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* SECTION B COMPARATOR
+xcmpb npb nnb vb l5 s1 s2 s3 lclk dout_b nbias en enb vdda vddd vss tuner_cmp
+
+* WIRE LOADS
+cwire_hp hp vss 30f
+cwire_hn hn vss 30f
+cwire_plate plate vss 20f
+cwire_lclk lclk vss 10f
+.ends tuner
+
+.subckt tuner_buf inp out pbias nbias en enb vdda vss
+
+* INPUT STAGE
+* Mirrors are repeated copies of the 2/4 bias diodes, whose ratio does not
+* move with width.
+xtaila tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xtailb tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xinm dm out tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side, near weak inversion
+xinp x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinm
+xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
+xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmird
+
+* CLASS-AB CONTROL
+* The floating pair carries 1 uA from y to x. Its gates sit one output
+* device and one floating device from each rail, so the output devices idle
+* at their scaled chain current whatever the supply. Low-Vt devices leave
+* the pfet chain room at 1.62 V.
+xabsrca y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
+xabsrcb y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
+xabsnka x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
+xabsnkb x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
+xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, same density as xcn2
+xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, same density as xcp2
+xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xfn
+xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xoutn, 1:8
+xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfp
+xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xoutp, 1:8
+
+* OUTPUT
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA idle, sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA idle, sources it
+xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 57 degrees into 50 pF
+
+* POWER-DOWN
+xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off
+xpdy y en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source off
+xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
+xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
+xpdout out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held level defined while off
+.ends tuner_buf
+
+.subckt tuner_cmp np nn vb vl s1 s2 s3 lclk dout nbias en enb vdda vddd vss
+
+* INPUT TIES
+xtienp np s1 vb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ store
+xtienn nn s1 vb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xtienp
+xoffnp np enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Cs and Cr to vss in normal operation
+xoffnn nn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xoffnp
+
+* PREAMPLIFIER STAGE 1
+* Gain of about 10 into poly loads, so that the output level needs no
+* common-mode loop.
+xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xinp1 o1n np t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
+xinn1 o1p nn t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
+xrlp1 vdda o1p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.37 V at 0.25 uA
+xrln1 vdda o1n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
+
+* COUPLING TO STAGE 2
+* The output offset of stage 1 is stored here while s2 is high.
+xcc1p1 i2p o1p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ two units, 86 fF against 17 fF of gate
+xcc1p2 i2p o1p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcc1n1 i2n o1n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcc1n2 i2n o1n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xtie2p i2p s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ store
+xtie2n i2n s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches
+
+* PREAMPLIFIER STAGE 2
+* Gain of about 10 into poly loads, so that the output level needs no
+* common-mode loop.
+xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xinp2 o2n i2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
+xinn2 o2p i2n t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
+xrlp2 vdda o2p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.37 V at 0.25 uA
+xrln2 vdda o2n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
+
+* COUPLING TO THE LATCH
+xcc2p1 lp o2p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ two units
+xcc2p2 lp o2p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcc2n1 ln o2n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcc2n2 ln o2n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xtie3p lp s3 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ store
+xtie3n ln s3 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches
+
+* STRONGARM LATCH
+* qn falls when lp is above ln, which is dout = 1.
+xltail lt lclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
+xlinp dn lp lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair, area for offset
+xlinn dp ln lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
+xlnp qn qp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
+xlnn qp qn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches
+xlpp qn qp vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
+xlpn qp qn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches
+xlrqn qn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xlrqp qp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xlrdn dn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xlrdp dp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
+xdummy qp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ balances the output inverter's load on qn
+
+* OUTPUT
+xoutp dout qn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xoutn dout qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+.ends tuner_cmp
+
+.subckt tuner_inv y a vddd vss
+xp y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high Vt, low leakage
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+.ends tuner_inv
+
+.subckt tuner_slow y a vddd vss
+xp y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few ns a stage
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, a few ns a stage
+.ends tuner_slow
+
+.subckt tuner_nand2 y a b vddd vss
+xpa y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xpb y b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, doubled
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, doubled
+.ends tuner_nand2
+
+.subckt tuner_nand3 y a b c vddd vss
+xpa y a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xpb y b vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xpc y c vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, tripled
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, tripled
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, tripled
+.ends tuner_nand3
+
+.subckt tuner_nor2 y a b vddd vss
+xpa mid a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, doubled
+xpb y b mid vddd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series, doubled
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+.ends tuner_nor2
