@@ -7,7 +7,7 @@ cuechop tuner: threshold of both section comparators, held-level buffers and cur
 * section's a times the nominal dV (vdd / 34.5). offset is a common term added
 * to both integrations. gload scales the sections' gm3 currents into the held
 * nodes (1 is each section's own gm3, 0 none, -1 reversed).
-.param ka=0 kb=0 offset=0 gload=1
+.param ka=0 kb=0 offset=0 gload=1 tick_at=26u
 .param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)}
 .param xa={aa*dvnom*(1+ka)} xb={ab*dvnom*(1+kb)} vcl={0.26*vdd}
 .param gm3a={15u*gload} gm3b={30u*gload}
@@ -37,6 +37,14 @@ xbuf_strobe strobe_src 0 0 vbench vbench strobe sky130_fd_sc_hd__buf_2
 * and falls as the section's clear would pull the CL nodes together.
 vshape1 shape1 0 pwl(0 0 10u 0 15u 1 15.3u 1 15.5u 0)
 vshape2 shape2 0 pwl(0 0 20u 0 25u 1 25.3u 1 25.5u 0)
+
+* TIME STEPS AT THE LATCH
+* The latch regenerates in tens of ps from a held input. With the long steps
+* that suit the rest of the decision, the implicit integration holds it at its
+* unstable middle point, so a pulse source forces steps of 0.5 ns for 40 ns
+* from just before the latch clock, whose time the control script finds.
+vtick tick 0 pulse(0 1 {tick_at} 0.05n 0.05n 0.2n 0.5n 80)
+rtick tick 0 1meg
 
 * SECTION A
 * CL nodes from bench sources, output nodes on their capacitors held from
@@ -121,12 +129,21 @@ print buffer_rout_ohm
 
 * THRESHOLD SEARCH
 * One decision a run, and a bisection on both sections' swings at once, from
-* -20% to +8% of the nominal threshold in steps of 0.03%, since the held
+* -25% to +8% of the nominal threshold in steps of 0.016%, since the held
 * difference sags under the load current. The
 * threshold is taken against a times the held difference that the section's
 * output node carried on average over the two integrations, which is what gm4
 * integrates. Cases: no offset, +20 mV and -20 mV on both integrations, then
 * no load current and a reversed one.
+* LATCH TIME
+tran 50n 30u
+meas tran tlclk when v(xdut.lclk)=$vddd_text/2 rise=1 from=25u
+let latch_after_strobe_us = (tlclk - 25u) * 1e6
+print latch_after_strobe_us
+let tick_now = tlclk - 5n
+set tick_text = "$&tick_now"
+alterparam tick_at = $tick_text
+
 set worst_a = 0
 set worst_b = 0
 foreach case 0 1 2 3 4
@@ -144,11 +161,11 @@ foreach case 0 1 2 3 4
   if $case eq 4
     alterparam gload = -1
   end
-  set lo_a = -0.2
+  set lo_a = -0.25
   set hi_a = 0.08
-  set lo_b = -0.2
+  set lo_b = -0.25
   set hi_b = 0.08
-  repeat 10
+  repeat 11
     let ka_now = ($lo_a + $hi_a) / 2
     let kb_now = ($lo_b + $hi_b) / 2
     set ka_text = "$&ka_now"
@@ -192,11 +209,11 @@ foreach case 0 1 2 3 4
   let err_b = 100 * ((1 + kth_b) * dvnom / dvb - 1)
   echo case $case
   print kth_a kth_b dva dvb drift_pct err_a err_b
-  if kth_a lt -0.199 or kth_a gt 0.079
+  if kth_a lt -0.249 or kth_a gt 0.079
     echo threshold of section A outside the search
     let err_a = 1000
   end
-  if kth_b lt -0.199 or kth_b gt 0.079
+  if kth_b lt -0.249 or kth_b gt 0.079
     echo threshold of section B outside the search
     let err_b = 1000
   end

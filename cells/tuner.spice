@@ -26,12 +26,12 @@ xnor3 s3b d2b armedb vddd vss tuner_nor2
 xinvs3 s3 s3b vddd vss tuner_inv
 
 * SAMPLE AND LATCH CLOCK
-* The plates are released at the rise of strobe, which freezes the end of the
-* second integration, and are joined again when store rises. The latch fires
-* after the preamplifier has settled on the frozen input, a fixed charge time
+* Each comparator samples Np and Nn at the rise of strobe, the end of the
+* second integration, and tracks again when store rises. The latch fires
+* after the preamplifier has settled on the held input, a fixed charge time
 * of the delay capacitor from the preamplifier's own bias.
 xinvstore storeb store vddd vss tuner_inv
-xnplate plate strobe en storeb vddd vss tuner_nand3
+xntrack track strobe en storeb vddd vss tuner_nand3
 xnstrobe strobeb strobe en vddd vss tuner_nand2
 xdlysw dlysrc strobeb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge switch
 xdlysrc dly pbias dlysrc vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the bias diode
@@ -175,330 +175,310 @@ xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xbufp bufinp hp pbias nbias en enb vdda vss tuner_buf
 xbufn bufinn hn pbias nbias en enb vdda vss tuner_buf
 
-* SECTION A SENSE PLATES
-* Each plate has its own switch, closed except while the end of the
-* second integration is held for the latch.
-xswscpa scpa plate clpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswscna scna plate clna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsrona srona plate outna vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsropa sropa plate outpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsrhna srhna plate hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsrhpa srhpa plate hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-
 * SECTION A CS, 9 UNITS A SIDE
 * c0 is the top plate, on the comparator node.
-xcsap1 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
-xcsap2 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap3 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap4 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap5 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap6 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap7 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap8 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsap9 npa scpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan1 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
-xcsan2 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan3 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan4 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan5 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan6 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan7 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan8 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsan9 nna scna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap1 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsap2 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap3 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap4 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap5 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap6 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap7 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap8 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsap9 npa clpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan1 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsan2 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan3 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan4 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan5 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan6 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan7 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan8 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsan9 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4.
-xcrsrona1 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsrona2 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona3 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona4 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona5 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona6 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona7 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona8 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona9 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona10 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona11 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona12 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona13 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona14 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona15 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona16 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona17 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona18 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona19 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona20 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona21 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona22 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona23 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona24 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona25 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona26 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona27 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrona28 npa srona sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa1 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsropa2 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa3 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa4 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa5 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa6 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa7 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa8 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa9 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa10 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa11 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa12 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa13 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa14 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa15 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa16 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa17 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa18 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa19 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa20 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa21 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa22 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa23 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa24 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa25 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa26 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa27 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropa28 nna sropa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna1 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsrhna2 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna3 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna4 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna5 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna6 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna7 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna8 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna9 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna10 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna11 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna12 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna13 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna14 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna15 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna16 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna17 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna18 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna19 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna20 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna21 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna22 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna23 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna24 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna25 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna26 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna27 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhna28 npa srhna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa1 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsrhpa2 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa3 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa4 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa5 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa6 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa7 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa8 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa9 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa10 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa11 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa12 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa13 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa14 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa15 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa16 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa17 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa18 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa19 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa20 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa21 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa22 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa23 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa24 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa25 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa26 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa27 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpa28 nna srhpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon1 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcraon2 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon3 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon4 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon5 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon6 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon7 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon8 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon9 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon10 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon11 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon12 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon13 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon14 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon15 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon16 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon17 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon18 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon19 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon20 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon21 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon22 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon23 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon24 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon25 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon26 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon27 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraon28 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop1 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcraop2 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop3 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop4 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop5 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop6 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop7 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop8 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop9 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop10 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop11 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop12 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop13 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop14 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop15 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop16 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop17 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop18 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop19 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop20 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop21 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop22 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop23 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop24 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop25 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop26 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop27 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcraop28 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn1 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrahn2 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn3 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn4 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn5 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn6 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn7 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn8 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn9 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn10 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn11 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn12 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn13 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn14 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn15 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn16 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn17 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn18 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn19 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn20 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn21 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn22 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn23 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn24 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn25 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn26 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn27 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn28 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp1 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrahp2 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp3 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp4 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp5 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp6 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp7 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp8 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp9 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp10 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp11 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp12 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp13 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp14 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp15 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp16 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp17 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp18 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp19 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp20 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp21 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp22 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp23 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp24 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp25 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp26 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp27 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp28 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A COMPARATOR
-xcmpa npa nna vb l5 s1 s2 s3 lclk dout_a nbias en enb vdda vddd vss tuner_cmp
-
-* SECTION B SENSE PLATES
-* Each plate has its own switch, closed except while the end of the
-* second integration is held for the latch.
-xswscpb scpb plate clpb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswscnb scnb plate clnb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsronb sronb plate outnb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsropb sropb plate outpb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsrhnb srhnb plate hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
-xswsrhpb srhpb plate hp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few ns into the plate, little charge
+xcmpa npa nna vb l5 s1 s2 s3 track lclk dout_a nbias en enb vdda vddd vss tuner_cmp
 
 * SECTION B CS, 18 UNITS A SIDE
 * c0 is the top plate, on the comparator node.
-xcsbp1 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
-xcsbp2 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp3 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp4 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp5 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp6 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp7 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp8 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp9 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp10 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp11 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp12 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp13 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp14 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp15 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp16 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp17 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbp18 npb scpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn1 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
-xcsbn2 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn3 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn4 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn5 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn6 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn7 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn8 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn9 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn10 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn11 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn12 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn13 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn14 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn15 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn16 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn17 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcsbn18 nnb scnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp1 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsbp2 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp3 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp4 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp5 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp6 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp7 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp8 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp9 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp10 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp11 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp12 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp13 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp14 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp15 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp16 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp17 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbp18 npb clpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn1 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit, 43 fF
+xcsbn2 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn3 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn4 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn5 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn6 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn7 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn8 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn9 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn10 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn11 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn12 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn13 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn14 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn15 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn16 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn17 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4.
-xcrsronb1 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsronb2 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb3 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb4 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb5 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb6 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb7 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb8 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb9 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb10 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb11 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb12 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb13 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb14 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb15 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb16 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb17 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb18 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb19 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb20 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb21 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb22 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb23 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb24 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb25 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb26 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb27 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsronb28 npb sronb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb1 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsropb2 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb3 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb4 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb5 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb6 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb7 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb8 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb9 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb10 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb11 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb12 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb13 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb14 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb15 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb16 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb17 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb18 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb19 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb20 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb21 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb22 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb23 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb24 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb25 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb26 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb27 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsropb28 nnb sropb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb1 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsrhnb2 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb3 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb4 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb5 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb6 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb7 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb8 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb9 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb10 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb11 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb12 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb13 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb14 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb15 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb16 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb17 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb18 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb19 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb20 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb21 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb22 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb23 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb24 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb25 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb26 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb27 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhnb28 npb srhnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb1 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrsrhpb2 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb3 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb4 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb5 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb6 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb7 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb8 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb9 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb10 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb11 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb12 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb13 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb14 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb15 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb16 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb17 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb18 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb19 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb20 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb21 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb22 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb23 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb24 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb25 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb26 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb27 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrsrhpb28 nnb srhpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon4 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon5 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon6 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon7 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon8 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon9 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon10 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon11 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon12 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon13 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon14 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon15 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon16 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon17 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon18 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon19 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon20 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon21 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon22 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon23 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon24 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon25 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon26 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon27 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon28 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop1 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbop2 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop3 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop4 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop5 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop6 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop7 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop8 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop9 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop10 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop11 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop12 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop13 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop14 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop15 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop16 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop17 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop18 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop19 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop20 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop21 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop22 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop23 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop24 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop25 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop26 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop27 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop28 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn1 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbhn2 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn3 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn4 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn5 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn6 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn7 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn8 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn9 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn10 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn11 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn12 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn13 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn14 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn15 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn16 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn17 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn18 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn19 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn20 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn21 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn22 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn23 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn24 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp4 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp5 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp6 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp7 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp8 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp9 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp10 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp11 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp12 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp13 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp14 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp15 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp16 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp17 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp18 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp19 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp20 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp21 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp22 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp23 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp24 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
-xcmpb npb nnb vb l5 s1 s2 s3 lclk dout_b nbias en enb vdda vddd vss tuner_cmp
+xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp
 
 * WIRE LOADS
 cwire_hp hp vss 30f
 cwire_hn hn vss 30f
-cwire_plate plate vss 20f
+cwire_track track vss 10f
 cwire_lclk lclk vss 10f
 .ends tuner
 
@@ -515,16 +495,14 @@ xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmird
 
 * CLASS-AB CONTROL
-* The floating pair carries 1 uA from y to x. Its gates sit one output
+* The floating pair carries 0.5 uA from y to x. Its gates sit one output
 * device and one floating device from each rail, so the output devices idle
 * at their scaled chain current whatever the supply. Low-Vt devices leave
 * the pfet chain room at 1.62 V.
-xabsrca y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
-xabsrcb y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
-xabsnka x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
-xabsnkb x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
-xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA, same density as xcn2
-xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, same density as xcp2
+xabsrc y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
+xabsnk x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
+xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA, same density as xcn2
+xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, same density as xcp2
 xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xfn
 xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xoutn, 1:8
@@ -542,10 +520,9 @@ xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xpdy y en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source off
 xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
-xpdout out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held level defined while off
 .ends tuner_buf
 
-.subckt tuner_cmp np nn vb vl s1 s2 s3 lclk dout nbias en enb vdda vddd vss
+.subckt tuner_cmp np nn vb vl s1 s2 s3 track lclk dout nbias en enb vdda vddd vss
 
 * INPUT TIES
 xtienp np s1 vb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ store
@@ -553,12 +530,26 @@ xtienn nn s1 vb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xoffnp np enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ Cs and Cr to vss in normal operation
 xoffnn nn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xoffnp
 
+* SAMPLE AND HOLD
+* Np and Nn are within a few mV of each other near the threshold, so the
+* two switches inject the same charge.
+xshp npi track np vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens at the rise of strobe
+xshn nni track nn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xshp
+xchp1 npi vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ four units, 0.17 pF against 0.25 fC of switch charge
+xchp2 npi vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchp3 npi vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchp4 npi vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchn1 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchn2 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchn3 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xchn4 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
 * PREAMPLIFIER STAGE 1
 * Gain of about 10 into poly loads, so that the output level needs no
 * common-mode loop.
 xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xinp1 o1n np t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
-xinn1 o1p nn t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
+xinp1 o1n npi t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
+xinn1 o1p nni t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
 xrlp1 vdda o1p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.37 V at 0.25 uA
 xrln1 vdda o1n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
 
@@ -601,10 +592,11 @@ xlrqn qn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xlrqp qp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 xlrdn dn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
 xlrdp dp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xdummy qp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ balances the output inverter's load on qn
+xdump qpb qp vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xoutp, the same load on qp as on qn
+xdumn qpb qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xoutn
 
 * OUTPUT
-xoutp dout qn vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic
+xoutp dout qn vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high Vt, it leaked 37 nA at fast_hot as a regular device
 xoutn dout qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
 .ends tuner_cmp
 
