@@ -6,7 +6,7 @@ cuechop tuner: threshold of both section comparators, held-level buffers and cur
 * ka and kb set each section's CL swing against its ideal threshold, the
 * section's a times the nominal dV (vdd / 34.5). offset is a common term added
 * to both integrations. gload scales the sections' gm3 currents into the held
-* nodes (1 is each section's own gm3, 0 none, -1 reversed).
+* nodes (1 is each section's own gm3, 0 none, negative reversed).
 .param ka=0 kb=0 offset=0 gload=1 tick_at=26u
 .param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)}
 .param xa={aa*dvnom*(1+ka)} xb={ab*dvnom*(1+kb)} vcl={0.26*vdd}
@@ -129,12 +129,13 @@ print buffer_rout_ohm
 
 * THRESHOLD SEARCH
 * One decision a run, and a bisection on both sections' swings at once, from
-* -25% to +8% of the nominal threshold in steps of 0.016%, since the held
+* -35% to +8% of the nominal threshold in steps of 0.01%, since the held
 * difference sags under the load current. The
 * threshold is taken against a times the held difference that the section's
 * output node carried on average over the two integrations, which is what gm4
-* integrates. Cases: no offset, +20 mV and -20 mV on both integrations, then
-* no load current and a reversed one.
+* integrates. Cases: gm3's load with no offset, +20 mV and -20 mV on both
+* integrations, then no load current, and a tenth of it reversed, which
+* raises the held level by 1% to 3% over an integration.
 * LATCH TIME
 tran 50n 30u
 meas tran tlclk when v(xdut.lclk)=$vddd_text/2 rise=1 from=25u
@@ -159,13 +160,13 @@ foreach case 0 1 2 3 4
     alterparam gload = 0
   end
   if $case eq 4
-    alterparam gload = -1
+    alterparam gload = -0.1
   end
-  set lo_a = -0.25
+  set lo_a = -0.35
   set hi_a = 0.08
-  set lo_b = -0.25
+  set lo_b = -0.35
   set hi_b = 0.08
-  repeat 11
+  repeat 12
     let ka_now = ($lo_a + $hi_a) / 2
     let kb_now = ($lo_b + $hi_b) / 2
     set ka_text = "$&ka_now"
@@ -209,11 +210,11 @@ foreach case 0 1 2 3 4
   let err_b = 100 * ((1 + kth_b) * dvnom / dvb - 1)
   echo case $case
   print kth_a kth_b dva dvb drift_pct err_a err_b
-  if kth_a lt -0.249 or kth_a gt 0.079
+  if kth_a lt -0.349 or kth_a gt 0.079
     echo threshold of section A outside the search
     let err_a = 1000
   end
-  if kth_b lt -0.249 or kth_b gt 0.079
+  if kth_b lt -0.349 or kth_b gt 0.079
     echo threshold of section B outside the search
     let err_b = 1000
   end

@@ -36,7 +36,7 @@ xnstrobe strobeb strobe en vddd vss tuner_nand2
 xdlysw dlysrc strobeb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charge switch
 xdlysrc dly pbias dlysrc vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the bias diode
 xdlyrst dly strobeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the delay capacitor while strobe is low
-xcdly1 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 16 units, 0.7 pF, about 1.3 us to the sense threshold at tt
+xcdly1 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 12 units, 0.52 pF, 1.0 us at tt and 1.4 us at slow_hot to the sense threshold
 xcdly2 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcdly3 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcdly4 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -48,10 +48,6 @@ xcdly9 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcdly10 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcdly11 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcdly12 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcdly13 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcdly14 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcdly15 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcdly16 dly vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xdlysp dlyb dly vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the input ramps slowly
 xdlysn dlyb dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, the input ramps slowly
 xnorclk lclk dlyb strobeb vddd vss tuner_nor2
@@ -196,10 +192,13 @@ xcsan7 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsan8 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsan9 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* SECTION A CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
+* SECTION A CR, 56 UNITS A SIDE
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
-* at its mean over the integration, as it enters gm4.
+* at its mean over the integration, as it enters gm4. The buffer's own sag
+* settles within a few percent of the period and enters almost whole, and
+* 2 of the held-level units sit on the buffer's input instead, which
+* does not sag, for the part that the sag still lags its mean.
 xcraon1 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcraon2 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon3 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -282,8 +281,6 @@ xcrahn23 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn24 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn25 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn26 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn27 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn28 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp1 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrahp2 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp3 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -310,8 +307,10 @@ xcrahp23 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp24 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp25 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp26 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp27 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp28 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcratn1 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcratn2 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcratp1 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcratp2 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A COMPARATOR
 xcmpa npa nna vb l5 s1 s2 s3 track lclk dout_a nbias en enb vdda vddd vss tuner_cmp
@@ -355,10 +354,13 @@ xcsbn16 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn17 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* SECTION B CR, 28 UNITS ON THE OUTPUT NODE AND 28 ON THE HELD LEVEL
+* SECTION B CR, 56 UNITS A SIDE
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
-* at its mean over the integration, as it enters gm4.
+* at its mean over the integration, as it enters gm4. The buffer's own sag
+* settles within a few percent of the period and enters almost whole, and
+* 2 of the held-level units sit on the buffer's input instead, which
+* does not sag, for the part that the sag still lags its mean.
 xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -441,8 +443,6 @@ xcrbhn23 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn24 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -469,8 +469,10 @@ xcrbhp23 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp24 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbtn1 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbtn2 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbtp1 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbtp2 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp

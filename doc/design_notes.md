@@ -73,3 +73,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Model 0.27 dB low at fast_cold.** The model gives 37.69 dB and the transistors 37.97 dB (model bench). The sum over the odd harmonics of the transistors' own small-signal responses (front end and both sections from the .ac run, up to 10 MHz) gives 37.74 dB, so about 0.23 dB comes from the transistors' large-signal behaviour at 1 mV and not from the band-pass shape. Section B's measured excess phase at 200 kHz (0.9 degrees beyond the ideal band-pass, 0.2 degrees for section A) accounts for about 0.04 dB and is not modelled. The row holds at every corner, so the rest is not chased further.
 - **Clipping swings not from a bench.** The model's clipping swings (1.0 V for section A and 1.2 V for section B, differential peak) come from two 30 us transistor transients at tt with 40 mV and 150 mV at the detector, run by hand outside the committed benches. No bench measures them, so the model's clipping, which the linearity record shows only beyond five times full scale, is an estimate.
 - **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
+
+## Tuner
+
+- **Capacitor ratio off the rounding point.** Cr:Cs of 25:4 gives 6.25, which is 0.38% above section A's a of 2 pi (1 - 0.009), more than the whole threshold budget. 56:9 and 56:18 of identical 43 fF units give 6.222 and 3.111, 0.07% under a for both sections, with Cs_B = 2 Cs_A.
+- **Held levels pulled down by the comparator ties.** The first cut tied Np and Nn to a tap of the held-level divider. At the first store after wake-up the ties drew about 5 pC from a 3.2 MOhm string, and every tap fell, so hp and hn sat near 0.05 V through the first integration (tuner bench at tt). The ties now take their levels from a second divider, vb for Np and Nn through an nfet follower, which sources fast, and vl for the later stages. The held-level string feeds only the buffers' gates.
+- **Tie switches off at the input level.** A low-Vt pfet diode put vb at 1.32 V, which an nfet tie with its gate at vddd barely passes, so Np and Nn were not tied during store and stored 23 mV of the first integration. vb is now 0.7 vdda less one low-Vt drop (0.70 V at tt), and the ties are low-Vt nfets.
+- **Later ties woke up far from vl.** The stage 2 and latch ties were closed in power-down, where vl is 0 V, and open from wake-up to the first store, so their nodes stayed near 0 V and pulled vl to 0.36 V at the first store. A set-reset latch now keeps them closed from power-down until the first store has begun.
+- **Latch biased by its output load.** The output inverter on qn without a load on qp gave the StrongARM latch an offset above 20 mV at its input, which made the decision depend on the side. A matched inverter now loads qp.
+- **Preamplifier lag at the strobe.** The CL nodes ramp up to the end of the second integration, and a preamplifier with a time constant of 0.1 us to 0.2 us would read them that much early, an error of 2% to 4% of the swing. The comparator therefore samples Np and Nn onto 0.17 pF at the rise of strobe and fires the latch 1.3 us later (tt), from a delay capacitor charged by the preamplifier's own bias current. dout is valid from then until strobe falls.
+- **Floating plates took the switch charge.** Sampling with switches between the section nodes and the capacitor plates left an island of Np and six floating plates with about 25 fF to ground, so the switches' charge moved Np by 130 mV in common mode and by 0.7 mV differentially in section A (0.8% of the threshold). The plates now stay on their nodes and the sampling switches sit at Np and Nn, which are within a few mV of each other near the threshold.
+- **Latch held at its middle point in simulation.** With the long steps of the decision transient, gear integration kept the latch at its unstable middle point (qn and qp at 0.87 V) for small inputs, and the bisection read that as a decision. The tuner bench now forces 0.5 ns steps for 40 ns from just before the latch clock, which it finds from a first run.
+- **580 nA in power-down at fast_hot.** The buffers' output pull-down let the low-Vt output pfets leak 250 nA each, and the comparators' output inverters leaked 37 nA each through regular pfets. The pull-down is gone, so the off output floats between two off devices, and the output inverters use high-Vt pfets (13.6 nA for the tuner at ff, 1.98 V, 85 C, in a scratch deck).
+- **Class-AB chains out of headroom.** With regular pfets the pfet chain of the buffer needs two gate drops of about 1 V and left vbp at 0 V at 1.8 V. The output devices, the floating pair and their replicas are low-Vt.
+- **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period, and left -0.41% at tt and -0.78% at slow_hot (tuner bench, +20 mV offset within 0.04%).
