@@ -196,9 +196,7 @@ xcsan9 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. The buffer's own sag
-* settles within a few percent of the period and enters almost whole, and
-* 2 of the held-level units sit on the buffer's input instead, which
-* does not sag, for the part that the sag still lags its mean.
+* settles within a few percent of the period and enters almost whole.
 xcraon1 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcraon2 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon3 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -281,6 +279,8 @@ xcrahn23 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn24 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn25 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn26 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn27 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn28 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp1 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrahp2 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp3 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -307,10 +307,8 @@ xcrahp23 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp24 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp25 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp26 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcratn1 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcratn2 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcratp1 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcratp2 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp27 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp28 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A COMPARATOR
 xcmpa npa nna vb l5 s1 s2 s3 track lclk dout_a nbias en enb vdda vddd vss tuner_cmp
@@ -358,9 +356,7 @@ xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. The buffer's own sag
-* settles within a few percent of the period and enters almost whole, and
-* 2 of the held-level units sit on the buffer's input instead, which
-* does not sag, for the part that the sag still lags its mean.
+* settles within a few percent of the period and enters almost whole.
 xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -443,6 +439,8 @@ xcrbhn23 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn24 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -469,10 +467,8 @@ xcrbhp23 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp24 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbtn1 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbtn2 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbtp1 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbtp2 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp

@@ -87,3 +87,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **580 nA in power-down at fast_hot.** The buffers' output pull-down let the low-Vt output pfets leak 250 nA each, and the comparators' output inverters leaked 37 nA each through regular pfets. The pull-down is gone, so the off output floats between two off devices, and the output inverters use high-Vt pfets (13.6 nA for the tuner at ff, 1.98 V, 85 C, in a scratch deck).
 - **Class-AB chains out of headroom.** With regular pfets the pfet chain of the buffer needs two gate drops of about 1 V and left vbp at 0 V at 1.8 V. The output devices, the floating pair and their replicas are low-Vt.
 - **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period, and left -0.41% at tt and -0.78% at slow_hot (tuner bench, +20 mV offset within 0.04%).
+- **Part of Cr on the buffer input.** To take out the buffer's settling lag, two of each 28 units on the held level were moved to the buffer's input, which does not sag. Np ramps through the second integration, and through those units it drew about 1.5 nA from the divider tap's 600 kOhm, so the held level itself moved by 0.84% with no load current and the error without load went from -0.08% to -0.20% (tuner bench at tt). All of Cr is back on the output node and the held level.
