@@ -509,9 +509,9 @@ xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xoutp, 1:8
 
 * OUTPUT
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA idle, sinks the held node's current
-xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA idle, sources it
-xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 57 degrees into 50 pF
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.6 uA idle at tt, sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 6.6 uA idle at tt, sources it
+xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 69 degrees of margin into 50 pF and 79 into 20 pF at tt
 
 * POWER-DOWN
 xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off
@@ -543,7 +543,7 @@ xchn3 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xchn4 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * PREAMPLIFIER STAGE 1
-* Gain of about 10 into poly loads, so that the output level needs no
+* Gain of about 8 into poly loads, so that the output level needs no
 * common-mode loop.
 xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xinp1 o1n npi t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
@@ -561,7 +561,7 @@ xtie2p i2p s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 xtie2n i2n s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches
 
 * PREAMPLIFIER STAGE 2
-* Gain of about 10 into poly loads, so that the output level needs no
+* Gain of about 8 into poly loads, so that the output level needs no
 * common-mode loop.
 xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xinp2 o2n i2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion

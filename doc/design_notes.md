@@ -81,10 +81,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Tie switches off at the input level.** A low-Vt pfet diode put vb at 1.32 V, which an nfet tie with its gate at vddd barely passes, so Np and Nn were not tied during store and stored 23 mV of the first integration. vb is now 0.7 vdda less one low-Vt drop (0.70 V at tt), and the ties are low-Vt nfets.
 - **Later ties woke up far from vl.** The stage 2 and latch ties were closed in power-down, where vl is 0 V, and open from wake-up to the first store, so their nodes stayed near 0 V and pulled vl to 0.36 V at the first store. A set-reset latch now keeps them closed from power-down until the first store has begun.
 - **Latch biased by its output load.** The output inverter on qn without a load on qp gave the StrongARM latch an offset above 20 mV at its input, which made the decision depend on the side. A matched inverter now loads qp.
-- **Preamplifier lag at the strobe.** The CL nodes ramp up to the end of the second integration, and a preamplifier with a time constant of 0.1 us to 0.2 us would read them that much early, an error of 2% to 4% of the swing. The comparator therefore samples Np and Nn onto 0.17 pF at the rise of strobe and fires the latch 1.3 us later (tt), from a delay capacitor charged by the preamplifier's own bias current. dout is valid from then until strobe falls.
+- **Preamplifier lag at the strobe.** The CL nodes ramp up to the end of the second integration, and a preamplifier with a time constant of 0.1 us to 0.2 us would read them that much early, an error of 2% to 4% of the swing. The comparator therefore samples Np and Nn onto 0.17 pF at the rise of strobe and fires the latch 1.0 us later at tt and 1.4 us later at slow_hot, from a delay capacitor charged by the preamplifier's own bias current. dout is valid from then until strobe falls.
 - **Floating plates took the switch charge.** Sampling with switches between the section nodes and the capacitor plates left an island of Np and six floating plates with about 25 fF to ground, so the switches' charge moved Np by 130 mV in common mode and by 0.7 mV differentially in section A (0.8% of the threshold). The plates now stay on their nodes and the sampling switches sit at Np and Nn, which are within a few mV of each other near the threshold.
 - **Latch held at its middle point in simulation.** With the long steps of the decision transient, gear integration kept the latch at its unstable middle point (qn and qp at 0.87 V) for small inputs, and the bisection read that as a decision. The tuner bench now forces 0.5 ns steps for 40 ns from just before the latch clock, which it finds from a first run.
 - **580 nA in power-down at fast_hot.** The buffers' output pull-down let the low-Vt output pfets leak 250 nA each, and the comparators' output inverters leaked 37 nA each through regular pfets. The pull-down is gone, so the off output floats between two off devices, and the output inverters use high-Vt pfets (13.6 nA for the tuner at ff, 1.98 V, 85 C, in a scratch deck).
 - **Class-AB chains out of headroom.** With regular pfets the pfet chain of the buffer needs two gate drops of about 1 V and left vbp at 0 V at 1.8 V. The output devices, the floating pair and their replicas are low-Vt.
-- **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period, and left -0.41% at tt and -0.78% at slow_hot (tuner bench, +20 mV offset within 0.04%).
+- **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period but still enters Cr at its end value, which leaves -0.42% at tt and -0.79% at slow_hot with gm3's load (tuner bench, within 0.05% for +-20 mV of offset). Without the load the error is -0.08% at tt, the ratio's own -0.07%, and -0.24% at slow_hot, where the pol flip has not quite settled when the second integration starts (pol_settle_us 2.48 against 2.5 us to the edge). Not mended. The threshold rows would hold without gm3's ramp on the held nodes during calibration.
 - **Part of Cr on the buffer input.** To take out the buffer's settling lag, two of each 28 units on the held level were moved to the buffer's input, which does not sag. Np ramps through the second integration, and through those units it drew about 1.5 nA from the divider tap's 600 kOhm, so the held level itself moved by 0.84% with no load current and the error without load went from -0.08% to -0.20% (tuner bench at tt). All of Cr is back on the output node and the held level.
