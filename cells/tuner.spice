@@ -196,9 +196,7 @@ xcsan9 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. The buffer's own sag
-* settles within a few percent of the period and enters almost whole, and
-* 2 of the held-level units sit on the buffer's input instead, which
-* does not sag, for the part that the sag still lags its mean.
+* settles within a few percent of the period and enters almost whole.
 xcraon1 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcraon2 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon3 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -281,6 +279,8 @@ xcrahn23 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn24 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn25 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn26 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn27 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn28 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp1 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrahp2 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp3 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -307,10 +307,8 @@ xcrahp23 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp24 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp25 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahp26 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcratn1 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcratn2 npa bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcratp1 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcratp2 nna bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp27 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp28 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A COMPARATOR
 xcmpa npa nna vb l5 s1 s2 s3 track lclk dout_a nbias en enb vdda vddd vss tuner_cmp
@@ -358,9 +356,7 @@ xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. The buffer's own sag
-* settles within a few percent of the period and enters almost whole, and
-* 2 of the held-level units sit on the buffer's input instead, which
-* does not sag, for the part that the sag still lags its mean.
+* settles within a few percent of the period and enters almost whole.
 xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -443,6 +439,8 @@ xcrbhn23 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn24 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -469,10 +467,8 @@ xcrbhp23 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp24 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbtn1 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbtn2 npb bufinn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbtp1 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbtp2 nnb bufinp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp
@@ -513,9 +509,9 @@ xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xoutp, 1:8
 
 * OUTPUT
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA idle, sinks the held node's current
-xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA idle, sources it
-xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 57 degrees into 50 pF
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.6 uA idle at tt, sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 6.6 uA idle at tt, sources it
+xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 69 degrees of margin into 50 pF and 79 into 20 pF at tt
 
 * POWER-DOWN
 xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off
@@ -547,7 +543,7 @@ xchn3 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xchn4 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * PREAMPLIFIER STAGE 1
-* Gain of about 10 into poly loads, so that the output level needs no
+* Gain of about 8 into poly loads, so that the output level needs no
 * common-mode loop.
 xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xinp1 o1n npi t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
@@ -565,7 +561,7 @@ xtie2p i2p s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 xtie2n i2n s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches
 
 * PREAMPLIFIER STAGE 2
-* Gain of about 10 into poly loads, so that the output level needs no
+* Gain of about 8 into poly loads, so that the output level needs no
 * common-mode loop.
 xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
 xinp2 o2n i2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
