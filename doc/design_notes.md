@@ -86,5 +86,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Latch held at its middle point in simulation.** With the long steps of the decision transient, gear integration kept the latch at its unstable middle point (qn and qp at 0.87 V) for small inputs, and the bisection read that as a decision. The tuner bench now forces 0.5 ns steps for 40 ns from just before the latch clock, which it finds from a first run.
 - **580 nA in power-down at fast_hot.** The buffers' output pull-down let the low-Vt output pfets leak 250 nA each, and the comparators' output inverters leaked 37 nA each through regular pfets. The pull-down is gone, so the off output floats between two off devices, and the output inverters use high-Vt pfets (13.6 nA for the tuner at ff, 1.98 V, 85 C, in a scratch deck).
 - **Class-AB chains out of headroom.** With regular pfets the pfet chain of the buffer needs two gate drops of about 1 V and left vbp at 0 V at 1.8 V. The output devices, the floating pair and their replicas are low-Vt.
-- **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period but still enters Cr at its end value, which leaves -0.42% at tt and -0.79% at slow_hot with gm3's load (tuner bench, within 0.05% for +-20 mV of offset). Without the load the error is -0.08% at tt, the ratio's own -0.07%, and -0.24% at slow_hot, where the pol flip has not quite settled when the second integration starts (pol_settle_us 2.48 against 2.5 us to the edge). Not mended. The threshold rows would hold without gm3's ramp on the held nodes during calibration.
+- **Held level sags under the sections' load.** gm3's current ramps with the CL nodes, up to 4.7 uA per section and side at the threshold, so each buffer carries a ramp of up to 9.4 uA. The buffer's output impedance is 1.0 kOhm at 100 kHz at tt and 2.1 kOhm at slow_hot, far from 60 Ohm, and the held difference sags by 12.6% at tt and 27% at slow_hot over an integration. A Miller buffer holds 50 pF only up to about gm_out / 2 CL, so 60 Ohm at 100 kHz would take about 1 mS of output transconductance, some 30 uA in each buffer. Because gm4 integrates the sagged level, the bench takes the threshold against the mean held difference, and half of Cr sits on each side of the section's hold switch, which takes the switch's linear drop at its mean. The buffer's own sag settles within about 3% of the period but still enters Cr at its end value, which leaves -0.42% at tt, -0.79% at slow_hot and -0.56% at fast_cold with gm3's load (tuner bench, within 0.05% for +-20 mV of offset). Without the load the error is -0.08% at tt, the ratio's own -0.07%, -0.10% at fast_cold and -0.24% at slow_hot, where the pol flip has not quite settled when the second integration starts (pol_settle_us 2.48 against 2.5 us to the edge). Not mended. The threshold rows would hold without gm3's ramp on the held nodes during calibration.
 - **Part of Cr on the buffer input.** To take out the buffer's settling lag, two of each 28 units on the held level were moved to the buffer's input, which does not sag. Np ramps through the second integration, and through those units it drew about 1.5 nA from the divider tap's 600 kOhm, so the held level itself moved by 0.84% with no load current and the error without load went from -0.08% to -0.20% (tuner bench at tt). All of Cr is back on the output node and the held level.
+- **Comparator offset under mismatch.** In the first of the fixed-seed samples at tt the threshold without load moved from -0.07% to +0.04% in section A and to +0.29% in section B, and the worst case of section B reached +0.51%. Two stages of gain 8 leave the latch's offset at about a sixtieth, and the sample switches' charge on 0.17 pF is not stored, so a third stage or larger hold capacitors would be needed for the 0.5% row. Only one sample was run.
+- **Calibration current over budget at the fast corners.** The tuner draws 24.9 uA at tt, 18.5 uA at slow_hot and 33.5 uA at fast_cold, against 25 uA. Two thirds of it is the buffers' 6.6 uA idle at tt, which follows a resistor reference and rises with vdda and low resistance. Not mended.
