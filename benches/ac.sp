@@ -8,18 +8,13 @@ ac amplifier: both band-pass sections between the held modulator and the demodul
 * CLOCK DUTY OF THE SEARCH
 * The search's falling-edge events, and so the CL reset between its two
 * integrations, move with the clock's duty.
-.param duty=0.5 high_time={duty * 5u}
+.param duty=0.5 high_time={duty * period}
 
 * SUPPLIES AND BIAS
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
 cwire_vbp vbp 0 150f
-
-* SEQUENCER CLOCK THROUGH A KIT INVERTER
-* Only the calibration search uses it; the switches stay on their straight phase.
-vclk clk_src 0 pulse(0 {vddd} 0 1n 1n {5u - high_time} 5u)
-xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * HELD PHASES
 * The modulator and demodulator sit on their straight phase.
@@ -44,7 +39,7 @@ xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
 xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
 
 .control
-save vddd cal_en trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
+save dout_a dout_b vddd
 .include $ROOT/benches/calibration.ctl
 save sap san sbp sbn muxp muxn modp modn
 ac dec 100 10k 10meg

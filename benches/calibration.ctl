@@ -1,26 +1,29 @@
 * CALIBRATION SEARCH
-* The codes are read from the sequencer's outputs once its search has ended,
-* 120 us after enable. alterparam and reset keep the run's mismatch draw.
-tran 50n 120u
-meas tran supply find v(vddd) at=119.9u
+* Five bits, both sections side by side, one transient a decision. A high
+* dout keeps the bit. dout is read just before the falling edge after the
+* strobe, where the sequencer samples it. alterparam and reset keep the run's
+* mismatch draw. ngspice's d_cosim can't run a second analysis, so the search
+* here repeats the sequencer's steps rather than running the sequencer.
 let code_a = 0
 let code_b = 0
-let bit = 1
-foreach index 0 1 2 3 4
-  meas tran level_a find v(trim_a$index) at=119.9u
-  meas tran level_b find v(trim_b$index) at=119.9u
-  meas tran searching find v(cal_en) at=119.9u
-  if level_a > supply / 2
-    let code_a = code_a + bit
+let step = 16
+while step >= 1
+  let trial_a = code_a + step
+  let trial_b = code_b + step
+  alterparam trim_a = $&trial_a
+  alterparam trim_b = $&trial_b
+  reset
+  tran 50n 27.5u
+  meas tran decision_a find v(dout_a) at=27.4u
+  meas tran decision_b find v(dout_b) at=27.4u
+  meas tran supply find v(vddd) at=27.4u
+  if decision_a > supply / 2
+    let code_a = trial_a
   end
-  if level_b > supply / 2
-    let code_b = code_b + bit
+  if decision_b > supply / 2
+    let code_b = trial_b
   end
-  let bit = bit * 2
-end
-if searching > supply / 2
-  echo "calibration: the search had not ended at 120 us"
-  quit 1
+  let step = step / 2
 end
 
 * NORMAL OPERATION WITH THE CODES FOUND

@@ -39,7 +39,7 @@ rloadp outp vcm 500k
 rloadn outn vcm 500k
 
 .control
-save xdut.xch.demp xdut.xch.demn vddd cal_en trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
+save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 let dem0 = 0
 .include $ROOT/benches/calibration.ctl
 * Section B stays on and clips at this level, as it does in use. The gain is

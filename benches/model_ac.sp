@@ -7,11 +7,6 @@ vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
 cwire_vbp vbp 0 150f
 
-* SEQUENCER CLOCK THROUGH A KIT INVERTER
-* Only the calibration search uses it; the switches stay on their straight phase.
-vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 2.5u 5u)
-xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
-
 * HELD PHASES
 * Both switch banks sit on their straight phase.
 vph1 ph1 0 dc {vddd}
@@ -54,7 +49,7 @@ rloadp2 lpoutp vcm2 500k
 rloadn2 lpoutn vcm2 500k
 
 .control
-save vddd cal_en trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
+save dout_a dout_b vddd
 .include $ROOT/benches/calibration.ctl
 save det modp modn sap san sbp sbn muxp muxn lpoutp lpoutn sigp sign
 

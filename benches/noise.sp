@@ -16,11 +16,6 @@ vvddd vddd 0 dc {vddd}
 xbias vddd vbp vcm vdda 0 bias
 cwire_vbp vbp 0 150f
 
-* SEQUENCER CLOCK THROUGH A KIT INVERTER
-* Only the calibration search uses it; the switches stay on their straight phase.
-vclk clk_src 0 pulse(0 {vddd} 0 1n 1n 2.5u 5u)
-xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
-
 * HELD PHASES
 vph1 ph1 0 dc {vddd}
 vph1b ph1b 0 dc 0
@@ -44,11 +39,11 @@ xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
 xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
 
 .control
-save vddd cal_en trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
+save dout_a dout_b vddd
 .include $ROOT/benches/calibration.ctl
 * Three points, the middle one at 200 kHz
 noise v(muxp, muxn) vdet lin 3 190k 210k
-setplot noise1
+setplot previous
 let freq_khz = frequency[1] / 1e3
 let vn_nv = inoise_spectrum[1] * 1e9
 let out_nv = onoise_spectrum[1] * 1e9
@@ -56,7 +51,7 @@ print freq_khz vn_nv out_nv
 
 * SPECTRUM FOR THE DATASHEET PLOTS
 noise v(muxp, muxn) vdet dec 10 10k 10meg
-setplot noise3
+setplot previous
 set wr_singlescale
 set wr_vecnames
 let frequency = real(frequency)
