@@ -111,7 +111,7 @@ A change of range_request passes the same flip-flops. ready falls at once, witho
 
 ## Calibration
 
-Each section's capacitors are a fixed MOS capacitor and five binary banks of the same device, switched by their channel terminal (on at vdda, off at vss with only the depletion capacitance left). Codes 0 to 31 span 0.78 to 1.30 of the capacitance that gives 200 kHz at tt, in steps of 1.3% to 2.2% of f0, and a higher code lowers f0. The code moves only DC terminals, so no switch sits in series with a signal node.
+Each section's capacitors are a fixed MOS capacitor and five binary banks of the same device, switched by their channel terminal (on at vdda, off at vss with only the depletion capacitance left). The banks are sized so that codes 0 to 31 span 0.78 to 1.30 of the capacitance that gives 200 kHz at tt. Scratch .ac runs at tt, not kept, gave 260 kHz at code 0, 192 kHz at code 16 and 154 kHz at code 31, about 1.7% a step on average. A higher code lowers f0. The code moves only DC terminals, so no switch sits in series with a signal node.
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds.
 
