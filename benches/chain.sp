@@ -82,12 +82,17 @@ cloadn outn 0 20p
 rloadp outp vcm 500k
 rloadn outn vcm 500k
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save outp outn det enable en lpf_rst ready vvdda#branch vvddd#branch vcm cal_en cal_clr xdut.xch.sap xdut.xch.san xdut.xch.sbp xdut.xch.sbn trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
-tran 20n 600u
+* d_cosim would lower trtol to 1 for the whole deck, which triples the run's
+* time. The other benches run at the default of 7.
+set xtrtol=7
+tran 100n 600u
 let vout = v(outp) - v(outn)
 let vin = v(det)
 let isupply = -(i(vvdda) + i(vvddd))

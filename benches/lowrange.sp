@@ -38,6 +38,8 @@ cloadn outn 0 20p
 rloadp outp vcm 500k
 rloadn outn vcm 500k
 
+.option klu
+
 .control
 save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 let dem0 = 0
@@ -45,12 +47,12 @@ let dem0 = 0
 * Section B stays on and clips at this level, as it does in use. The gain is
 * the demodulator's mean output over ten chopper cycles after ten of warm-up,
 * against 0 mV, since the low-pass passes DC at unity.
-tran 20n 100u
+tran 100n 100u
 meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
 let dem0 = dem0p - dem0n
 alter vdet dc = 5m
-tran 20n 100u
+tran 100n 100u
 meas tran dem5p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem5n avg v(xdut.xch.demn) from=50u to=100u
 let gain = ((dem5p - dem5n) - dem0) / 5m

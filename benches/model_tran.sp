@@ -32,6 +32,8 @@ cloadn outn 0 20p
 rloadp outp vcm 500k
 rloadn outn vcm 500k
 
+.option klu
+
 .control
 save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 .include $ROOT/benches/calibration.ctl
@@ -40,7 +42,7 @@ save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 * no mismatch the demodulator gives 60 uV at 0 mV (tt), 0.08% of its output
 * at 1 mV, so no run at 0 mV is made. The low-pass's DC gain comes from the
 * .ac deck.
-tran 20n 100u
+tran 100n 100u
 meas tran dem1p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem1n avg v(xdut.xch.demn) from=50u to=100u
 let dem_gain = (dem1p - dem1n) / 1m

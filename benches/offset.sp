@@ -42,6 +42,8 @@ cloadn outn 0 20p
 rloadp outp vcm 500k
 rloadn outn vcm 500k
 
+.option klu
+
 .control
 save xdut.xch.demp xdut.xch.demn outp outn
 let lpf_offset_v = 0
@@ -50,12 +52,12 @@ op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
 
 * Ten chopper cycles of warm-up, then ten averaged, at 0 mV and at 1 mV.
-tran 20n 100u
+tran 100n 100u
 meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
 let dem0 = dem0p - dem0n
 alter vdet dc = 1m
-tran 20n 100u
+tran 100n 100u
 meas tran dem1p avg v(xdut.xch.demp) from=50u to=100u
 meas tran dem1n avg v(xdut.xch.demn) from=50u to=100u
 
