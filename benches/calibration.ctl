@@ -4,6 +4,8 @@
 * strobe, where the sequencer samples it. alterparam and reset keep the run's
 * mismatch draw. ngspice's d_cosim can't run a second analysis, so the search
 * here repeats the sequencer's steps rather than running the sequencer.
+* KLU is set after each reset, so the analyses after the search keep the
+* deck's own solver.
 let code_a = 0
 let code_b = 0
 let step = 16
@@ -13,6 +15,7 @@ while step >= 1
   alterparam trim_a = $&trial_a
   alterparam trim_b = $&trial_b
   reset
+  option klu
   tran 50n 27.5u
   meas tran decision_a find v(dout_a) at=27.4u
   meas tran decision_b find v(dout_b) at=27.4u

@@ -30,6 +30,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Held level droops as gm3 ramps.** With 30 Ohm of source and 40 Ohm switches the held difference fell by 1.2% across an integration (49.44 mV mean against 48.84 mV at its end, same scratch run), because gm3 drives up to 4 uA into the output node as the CL node rises. The hold switches are now 20/0.15 (about 20 Ohm), and the comparator senses the held node itself, so only the droop within an integration is an error.
 - **Figures printed under plot names.** ngspice prefixes each vector with its plot's name when one print line mixes plots, and the codes of the search live in the constant plot, so the ac bench printed const.code_a and ac5.f0_khz. The search now echoes its codes on lines of their own.
 - **The clock duty of the search was not seen by signoff.** signoff requires a bench that is run at several values of a parameter to use it in the deck itself, and the duty entered only the included stimuli. The ac deck now sets the search's high time from {duty}.
+- **Longer steps broke the search.** To cut the search's time, scratch copies of the ac deck ran one decision with steps of up to 250 ns in place of 50 ns. At codes 7 and 11 (tt) section A's dout stayed low although the comparator had sampled 13 mV, with steps of 125 ns and 150 ns across the latch clock. A grid source with a breakpoint every 50 ns from the strobe to the reading point, with steps of up to 100 ns before it, still read both sections high at code 16, where the 50 ns run reads both low, and the ac bench at tt found codes 18 and 24 in place of 7 and 11. Which event of the decision the longer steps miss was not traced. The search keeps its 50 ns step and gains its time from the KLU solver alone, which gave the same decisions and the same 708 timepoints.
 
 ## Low-pass
 
