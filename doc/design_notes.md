@@ -31,7 +31,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Figures printed under plot names.** ngspice prefixes each vector with its plot's name when one print line mixes plots, and the codes of the search live in the constant plot, so the ac bench printed const.code_a and ac5.f0_khz. The search now echoes its codes on lines of their own.
 - **The clock duty of the search was not seen by signoff.** signoff requires a bench that is run at several values of a parameter to use it in the deck itself, and the duty entered only the included stimuli. The ac deck now sets the search's high time from {duty}.
 - **Longer steps broke the search.** To cut the search's time, scratch copies of the ac deck ran one decision with steps of up to 250 ns in place of 50 ns. At codes 7 and 11 (tt) section A's dout stayed low although the comparator had sampled 13 mV, with steps of 125 ns and 150 ns across the latch clock. A grid source with a breakpoint every 50 ns from the strobe to the reading point, with steps of up to 100 ns before it, still read both sections high at code 16, where the 50 ns run reads both low, and the ac bench at tt found codes 18 and 24 in place of 7 and 11. Which event of the decision the longer steps miss was not traced. The search keeps its 50 ns step and gains its time from the KLU solver alone, which gave the same decisions and the same 708 timepoints.
-- **Search too slow for CI.** One decision of the ac deck at tt took 36 s of CPU with the default solver. The operating point, reached by dynamic gmin stepping in about 930 iterations with the tuner in power-down, took 7 s of it and the transient 24 s for 708 timepoints, of which the 50 ns step limit alone sets 550. Loading the devices took two thirds of the analysis time. The KLU solver gave the same 708 timepoints and the same decisions in 30 s, and it now runs the search's transients (ac deck at tt, 193 s against 166 s of CPU for the whole run, the same codes and centres to all printed digits). A deck that only finds the operating point took 11 s of CPU, 18 s with source stepping in place of gmin stepping and 14 s with a longer iteration limit, and setting the codes with alter so that the deck is parsed once for the search made the calsamples deck 10 s slower.
+- **Search too slow for CI.** One decision of the ac deck at tt took 36 s of CPU with the default solver. The operating point, reached by dynamic gmin stepping in about 930 iterations with the tuner in power-down, took 7 s of it and the transient 24 s for 708 timepoints, of which the 50 ns step limit alone sets 550. Loading the devices took two thirds of the analysis time. The KLU solver gave the same 708 timepoints and the same decisions in 30 s, and it now runs the search's transients (ac deck at tt, 193 s against 166 s of CPU for the whole run, the same codes and centres to all printed digits). A deck that only finds the operating point took 11 s of CPU, 18 s with source stepping in place of gmin stepping and 14 s with a longer iteration limit, and setting the codes with alter so that the deck is parsed once for the search made the calsamples deck 10 s slower. Device bypass made one decision slower (38 s) and moved section B's CL difference at the strobe by 0.85%.
+- **calsamples found another code without the modulator.** The first calsamples deck fed section A from the detector's 10 kOhm on each input and left the modulator out. At tt it found code 6 for section A where the ac bench finds 7 (f0_a 222.6 kHz against 218.3 kHz), which shows how close to the threshold that decision lies. The modulator is back on its held straight phase, and the deck now finds codes 7 and 11 with f0_a at 218.33 kHz and f0_b at 202.86 kHz, against 218.34 kHz and 202.70 kHz in the ac bench, whose demodulator and low-pass also load section B. A calsamples run takes about 2.4 CPU-minutes at tt.
 
 ## Low-pass
 
