@@ -6,9 +6,11 @@ cuechop tuner: threshold of both section comparators, held-level buffers and cur
 * ka and kb set each section's CL swing against its ideal threshold, the
 * section's a times the nominal dV (vdd / 34.5). offset is a common term added
 * to both integrations. gload scales the sections' gm3 currents into the held
-* nodes (1 is each section's own gm3, 0 none, negative reversed).
+* nodes (1 is each section's own gm3, 0 none, negative reversed). Section
+* B's a is 7% above pi (1 - 0.009), since its CL swing runs that much above
+* the one its own f0 gives in the channel.
 .param ka=0 kb=0 offset=0 gload=1 tick_at=26u
-.param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)}
+.param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)*1.07}
 .param xa={aa*dvnom*(1+ka)} xb={ab*dvnom*(1+kb)} vcl={0.26*vdd}
 .param gm3a={15u*gload} gm3b={30u*gload}
 

@@ -25,9 +25,9 @@ xdly2b d2b d2a vddd vss tuner_slow
 xnor3 s3b d2b armedb vddd vss tuner_nor2
 xinvs3 s3 s3b vddd vss tuner_inv
 
-* SAMPLE AND LATCH CLOCK
+* SAMPLE AND OUTPUT CLOCK
 * Each comparator samples Np and Nn at the rise of strobe, the end of the
-* second integration, and tracks again when store rises. The latch fires
+* second integration, and tracks again when store rises. lclk releases dout
 * after the preamplifier has settled on the held input, a fixed charge time
 * of the delay capacitor from the preamplifier's own bias.
 xinvstore storeb store vddd vss tuner_inv
@@ -352,11 +352,13 @@ xcsbn16 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn17 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* SECTION B CR, 56 UNITS A SIDE
+* SECTION B CR, 60 UNITS A SIDE
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
-* at its mean over the integration, as it enters gm4. The buffer's own sag
-* settles within a few percent of the period and enters almost whole.
+* at its mean over the integration, as it enters gm4. Section B's CL swing
+* runs about 8% above the one its own f0 gives at tt, because gm3 is not
+* quite 2 gm4 and its nodes carry unequal gate loads, so Cr:Cs is 60:18
+* rather than section A's ratio over two.
 xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -385,6 +387,8 @@ xcrbon25 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon26 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon27 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon28 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon29 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon30 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop1 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbop2 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop3 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -413,6 +417,8 @@ xcrbop25 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop26 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop27 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop28 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop29 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop30 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn1 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhn2 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn3 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -441,6 +447,8 @@ xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn29 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn30 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -469,6 +477,8 @@ xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp29 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp30 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp
@@ -577,25 +587,24 @@ xcc2n2 ln o2n sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xtie3p lp s3 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ store
 xtie3n ln s3 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches
 
-* STRONGARM LATCH
-* qn falls when lp is above ln, which is dout = 1.
-xltail lt lclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch
-xlinp dn lp lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input pair, area for offset
-xlinn dp ln lt vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
-xlnp qn qp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
-xlnn qp qn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches
-xlpp qn qp vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
-xlpn qp qn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches
-xlrqn qn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xlrqp qp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xlrdn dn lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xlrdp dp lclk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset
-xdump qpb qp vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches xoutp, the same load on qp as on qn
-xdumn qpb qp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xoutn
+* DECISION
+* A static third stage and a current-limited inverting stage in place of a
+* clocked latch, so that the decision is the one DC solution of its input.
+* A StrongARM here was resolved either way by the channel benches' 50 ns
+* steps, whatever its input. o4 is low when lp is above ln, which is dout = 1.
+xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xin3p d3 lp t3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stages 1 and 2
+xin3n o3 ln t3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
+xmir3d d3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, 0.25 uA
+xmir3o o3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmir3d
+xcs4 o4 o3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the mirror, 0.25 uA at balance
+xsink4 o4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the bias diode
+xpdo3 o3 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xcs4 off in power-down
 
 * OUTPUT
-xoutp dout qn vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ high Vt, it leaked 37 nA at fast_hot as a regular device
-xoutn dout qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic
+* dout follows the decision only while lclk is high and is low otherwise.
+xinvclk lclkb lclk vddd vss tuner_inv
+xnorout dout o4 lclkb vddd vss tuner_nor2
 .ends tuner_cmp
 
 .subckt tuner_inv y a vddd vss
