@@ -107,3 +107,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Latch resolved by the time step in the channel.** The channel benches found codes up to 12 apart at tt, and the codes of section A moved from 4 to 20 with the clock's duty in the ac bench. In a one-decision deck made from the ac bench at tt, section A at code 8 carried +4.9 mV from Np to Nn between E3 and E5 (176 mV at the latch's inputs), which keeps the bit, and dout still came out low. The search runs `tran 50n` with no forced steps, so one 50 ns step crossed the latch clock and the implicit integration settled the StrongARM latch in either stable state, whatever its input. The tuner bench forces 0.5 ns steps there and never showed it. The latch is replaced by a static third stage and a current-limited inverting stage, whose output is the only DC solution for its input, and lclk gates that onto dout. With it, dout followed the sign of Np and Nn at codes 8, 13, 16 and 20 in both sections, and the ac bench at tt found 11 and 12 at 50% duty (10 to 12 and 11 to 13 over 45% to 55%).
 - **Section B's threshold 8% off.** With the decisions right, section A's comparator crossed between codes 12 and 13, close to the 12.1 where its f0 reaches 200 kHz, but section B's crossed near code 20, where f0_b is about 175 kHz. The comparator itself held its ratio (Cr:Cs of 3.118 at the crossing against 56:18 = 3.111), so the error lies in the section, whose CL swing runs about 7.8% above the swing its own f0 gives (gm3 against 2 gm4 and the unequal gate loads, as under Calibration). Section B's Cr is now 60 units a side, a ratio of 3.333, and the tuner bench takes section B's a 7% above pi (1 - 0.009). The ac bench at tt then gave f0_a of 203.0 kHz, f0_b of 199.0 kHz and f0 of 200.7 kHz.
 - **Held difference rings after each clear.** In the same deck the held difference swung from 57 mV to 42 mV and back within 2 us after the clear opened, and it was still 3% from its mean at E3 and E5. Both sections' output nodes and section B's ten gm1 inputs sit on the two buffers, and section B's gm1 returns the held difference onto its own held node, a negative load of about -8 kOhm against the buffers' 0.5 kOhm to 2.1 kOhm. This is why the code still moves by one with the clock's duty. Not mended.
+- **Held difference lost at slow_hot.** The ac bench at slow_hot found codes 12 and 12 (f0 178.7 kHz), and 9 to 16 over 45% to 55% duty. In a one-decision deck at slow_hot the held difference of section A averaged 37 mV over the second integration, against 46.9 mV nominal, but stood at -17 mV at E5 at code 6 and at +15 mV at code 12. Np and Nn were then 24 mV and 16 mV apart, and both decisions kept the bit. The buffers do not hold the output nodes at the end of the second integration at this corner. Not mended.
