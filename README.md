@@ -9,10 +9,12 @@ cuechop is a chopper readout channel for NMOS plasma-wave THz detectors, on SKY1
                   ^                                CL = 2C                      ^
  clk 200 kHz --> chopclk: ph1, ph1b, ph2, ph2b, non-overlapping, held while en is low
  bias: constant-gm core on res_high_po, start-up, power-down, vcm = 0.26 vdda, bias line vbp
- sequencer (rtl/sequencer.sv): enable, range_request, clk --> en, lpf_rst, range, ready
+ tuner: held levels vcm +/- dV, one comparator a section --> dout_a, dout_b
+ sequencer (rtl/sequencer.sv): enable, range_request, clk, dout_a, dout_b --> en, lpf_rst, range, ready,
+                               calibration phases, trim_a[4:0], trim_b[4:0]
 ```
 
-Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q near 1. Its capacitors are pfet_01v8_lvt devices in inversion, so f0 follows the bias resistor alone. The range pin takes section B out of the path for the low range.
+Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q near 1. Its capacitors are pfet_01v8_lvt devices in inversion, each a fixed part and five binary banks switched by the banks' channel terminal, so that a five-bit code moves f0 from about 260 kHz (code 0) to 154 kHz (code 31) at typical. At every wake-up the sequencer tunes both sections to the clock by a binary search while the low-pass is held. Each section's output is held at vcm plus or minus dV from the tuner, its own gm4 integrates onto its CL node for one clock period with each sign, and a comparator with stored offset compares the difference with a multiple of dV, so that f0 = 200 kHz is set by ratios of resistors and capacitors. The range pin takes section B out of the path for the low range.
 
 ## Results
 
@@ -44,7 +46,7 @@ The figures below were made by `bash .ci/run` in a fresh clone of commit 9962f97
 
 The three planted faults (the bias start-up, a section A capacitor and the ready gate of the sequencer) and the layout fault were caught in the same run. doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum, and its plots in doc/plots/ come from this run (`make datasheet RUN=DIR` and `make plots RUN=DIR` read a tree that has run `signoff run`). The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
 
-Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays (171,268 um2, about 880 um by 195 um). `make layout-plot` makes the plot below from the drawn GDS.
+Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays with their banks and the calibration switches (184,127 um2, about 965 um by 191 um). `make layout-plot` makes the plot below from the drawn GDS.
 
 ![Section B's layout](doc/biquad_layout.png)
 
