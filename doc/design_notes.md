@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Search too slow for CI.** One decision of the ac deck at tt took 36 s of CPU with the default solver. The operating point, reached by dynamic gmin stepping in about 930 iterations with the tuner in power-down, took 7 s of it and the transient 24 s for 708 timepoints, of which the 50 ns step limit alone sets 550. Loading the devices took two thirds of the analysis time. The KLU solver gave the same 708 timepoints and the same decisions in 30 s, and it now runs the search's transients (ac deck at tt, 193 s against 166 s of CPU for the whole run, the same codes and centres to all printed digits). A deck that only finds the operating point took 11 s of CPU, 18 s with source stepping in place of gmin stepping and 14 s with a longer iteration limit, and setting the codes with alter so that the deck is parsed once for the search made the calsamples deck 10 s slower. Device bypass made one decision slower (38 s) and moved section B's CL difference at the strobe by 0.85%.
 - **calsamples found another code without the modulator.** The first calsamples deck fed section A from the detector's 10 kOhm on each input and left the modulator out. At tt it found code 6 for section A where the ac bench finds 7 (f0_a 222.6 kHz against 218.3 kHz), which shows how close to the threshold that decision lies. The modulator is back on its held straight phase, and the deck now finds codes 7 and 11 with f0_a at 218.33 kHz and f0_b at 202.86 kHz, against 218.34 kHz and 202.70 kHz in the ac bench, whose demodulator and low-pass also load section B. A calsamples run takes about 2.4 CPU-minutes at tt.
 
-- **Chain bench past CI's time.** The chain took 50 minutes of CPU at tt and the whole CI of f57e72b did not finish in two hours. ngspice lowers trtol from 7 to 1 for the whole deck as soon as it holds an XSPICE device, here d_cosim and its bridges, so the chain alone ran with a seven times tighter truncation limit than every other bench (28,326 timepoints for 600 us with a 250 ns step limit, against 2,564 for the first 120 us at trtol 7). The chain now sets xtrtol to 7, runs on KLU and limits its step to 100 ns. A scratch copy took 14.5 minutes and gave 36.49 dB, 339 us of settling and 373.7 uA. The same change took the offset bench from 12.2 to 4.3 minutes a sample (100 ns step and KLU, 1.070 uV and 36.933 dB against 1.074 uV and 36.941 dB at tt), and the section bench from 11 to 8 minutes with KLU alone and equal figures.
+- **Chain bench past CI's time.** The chain took 50 minutes of CPU at tt and the whole CI of f57e72b did not finish in two hours. ngspice lowers trtol from 7 to 1 for the whole deck as soon as it holds an XSPICE device, here d_cosim and its bridges, so the chain alone ran with a seven times tighter truncation limit than every other bench (28,326 timepoints for 600 us with a 250 ns step limit, against 2,564 for the first 120 us at trtol 7). A scratch copy with xtrtol set to 7, on KLU and with a 100 ns step limit took 14.5 minutes and gave 36.49 dB, 339 us of settling and 373.7 uA. The whole sign-off run of 38b9da6 then voided the chain at fast_cold, because ngspice rejected a step across a clock edge after the Icarus image had passed it, and the shim printed 'time reversal' errors (twelve at 67.5 us and 87.5 us). The image can't step back, so the chain keeps trtol at 1 and gains its time from KLU and the 100 ns step limit alone. The same change took the offset bench from 12.2 to 4.3 minutes a sample (100 ns step and KLU, 1.070 uV and 36.933 dB against 1.074 uV and 36.941 dB at tt), and the section bench from 11 to 8 minutes with KLU alone and equal figures.
 - **Decisions follow the solver's rounding.** The same chain deck at tt gave code B's first decision one way with the default solver and the other way with KLU (8 in place of 24 after the first bit), and codes 13/18, 9/19 and 17/18 with steps of 20 ns, 250 ns and 100 ns with KLU. A decision that turns on the solver's rounding is taken on no input at all, so the comparator's latch, not the sections, set these codes.
 
 ## Low-pass
