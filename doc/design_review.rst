@@ -96,7 +96,7 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - One unit cell as the replica of both sections. Its own Gm error (about 3% at 1 sigma from the triode devices) lands on every section, and section B's gm4 is gm_wide, whose ratio to the unit moves by 8% over the crossings. A search that keeps a bit when the result is high truncates, and a quarter of parts would reach code 0 or 31 at the outer crossings.
      - f0 budget of 190 to 210 kHz and the code range fail
      - Each section calibrates itself on its own gm4 and CL node with its own comparator and code. The reference sits half a step low so the search rounds, and the banks keep a step to spare beyond the crossings.
-     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner and over 30 samples, rows f0_a, f0_b, f0_a_samples, f0_b_samples and the code rows); make crossings
+     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner, rows f0_a, f0_b and the code rows); calsamples bench over 30 samples (make calsamples, outside CI); make crossings
    * - R15
      - The replica held at vcm during reset. vcm has a source of about 114 kOhm and already carries the low-pass reset, so it settles in 9 to 12 us, and each bank switched kicks it by up to 0.14 V.
      - wrong codes and the channel disturbed during the search
@@ -121,4 +121,4 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - The output node held through a divider tap and a switch. Its own gm2, gm3 (from the rising CL node) and gm1 drive current into it, so with 1 kOhm of source the held level is off by 1.5% to 9% by the end of an integration.
      - f0 budget
      - Buffers of low output impedance hold both sections side by side through 20 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
-     - chain bench (held_error_pct at every corner); tuner bench
+     - chain bench (held_error_pct at every corner); tuner bench. The buffers reach 0.5 to 2.1 kOhm, not the 60 Ohm aimed at, and the held difference collapses before the strobe at slow_hot, where f0 misses (signoff/pending)
