@@ -115,6 +115,16 @@ Each section's capacitors are a fixed MOS capacitor and five binary banks of the
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds.
 
+The ac bench of a sign-off run of 38b9da6 (schematics with the extracted section B, each corner's own search) gave these codes and centres. The search misses at slow_hot, where the held levels lose their difference before the strobe and both integrations of a bit read high. That row is listed in signoff/pending.
+
+| Corner | code_a | code_b | f0_a (kHz) | f0_b (kHz) | f0 (kHz) |
+|---|---|---|---|---|---|
+| slow_hot | 12 | 12 | 180.9 | 177.0 | 178.7 (missed) |
+| tt | 11 | 12 | 203.0 | 199.0 | 200.7 |
+| slow_cold | 7 | 5 | 209.0 | 205.9 | 207.0 |
+| fast_cold | 18 | 20 | 202.1 | 199.8 | 200.7 |
+| fast_hot | 17 | 20 | 196.3 | 193.6 | 194.7 |
+
 | Signal | Direction | Meaning |
 |---|---|---|
 | trim_a[4:0], trim_b[4:0] | in | codes of sections A and B, from the sequencer |
