@@ -18,7 +18,7 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-The figures below were made by `bash .ci/run` in a fresh clone of commit 9962f97 on 2026-12-23, whose `signoff run` covers the five corners and 30 fixed-seed mismatch samples for the offset rows (36 minutes on 8 cores). A clean CI of 4f44905, which adds only the records of gm_compression's attempts, gave the same figures in 30 minutes. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
+The table predates the calibration. Its figures were made by `bash .ci/run` in a fresh clone of commit 9962f97 on 2026-12-23, before the capacitor banks and the tuner were added. The calibrated codes and centres per corner, from the ac bench of a sign-off run of 38b9da6, are in doc/datasheet.md (Calibration), and the centre still misses at slow_hot. The `signoff run` of 9962f97 covers the five corners and 30 fixed-seed mismatch samples for the offset rows (36 minutes on 8 cores). A clean CI of 4f44905, which adds only the records of gm_compression's attempts, gave the same figures in 30 minutes. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
 | Figure | Limit | Least | Greatest | Worst corner | View | Status |
 |---|---|---|---|---|---|---|
