@@ -54,7 +54,7 @@ test: all unit
 clean:
 	rm -rf build
 
-# CALIBRATED CENTRES OVER THE MISMATCH SAMPLES (outside CI, about 75 CPU-minutes)
+# CALIBRATED CENTRES OVER THE MISMATCH SAMPLES (outside CI, 2.4 CPU-minutes a sample at tt)
 # Each of the 30 fixed-seed samples runs its own search at typical.
 calsamples: all
 	$(SIGNOFF) sim $(CONFIG) calsamples --corner tt --samples 30
