@@ -17,7 +17,7 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 
 * DETECTOR
-vdet det 0 dc 0
+vdet det 0 pwl(0 0 50u 0 50.1u 1m)
 rdet det inp 10k
 
 * CLOCK THROUGH A KIT INVERTER
@@ -51,16 +51,15 @@ let dem0 = 0
 op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
 
-* Ten chopper cycles of warm-up, then ten averaged, at 0 mV and at 1 mV.
+* One transient, with the detector stepped from 0 to 1 mV halfway. Six
+* chopper cycles of warm-up and four averaged at 0 mV, then five of settling
+* and five averaged at 1 mV.
 tran 100n 100u
-meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
-meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
+meas tran dem0p avg v(xdut.xch.demp) from=30u to=50u
+meas tran dem0n avg v(xdut.xch.demn) from=30u to=50u
+meas tran dem1p avg v(xdut.xch.demp) from=75u to=100u
+meas tran dem1n avg v(xdut.xch.demn) from=75u to=100u
 let dem0 = dem0p - dem0n
-alter vdet dc = 1m
-tran 100n 100u
-meas tran dem1p avg v(xdut.xch.demp) from=50u to=100u
-meas tran dem1n avg v(xdut.xch.demn) from=50u to=100u
-
 let dem1 = dem1p - dem1n
 let gain = (dem1 - dem0) / 1m
 let gain_db = 20 * log10(gain)
