@@ -12,7 +12,7 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 
 * DETECTOR
-vdet det 0 dc 0
+vdet det 0 pwl(0 0 50u 0 50.1u 5m)
 rdet det inp 10k
 
 * CLOCK THROUGH A KIT INVERTER
@@ -45,16 +45,16 @@ save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 let dem0 = 0
 .include $ROOT/benches/calibration.ctl
 * Section B stays on and clips at this level, as it does in use. The gain is
-* the demodulator's mean output over ten chopper cycles after ten of warm-up,
-* against 0 mV, since the low-pass passes DC at unity.
+* the demodulator's mean output at 5 mV against 0 mV, since the low-pass
+* passes DC at unity. The detector steps halfway through one transient, and
+* each level is averaged over the last four or five chopper cycles before
+* the step or the end.
 tran 100n 100u
-meas tran dem0p avg v(xdut.xch.demp) from=50u to=100u
-meas tran dem0n avg v(xdut.xch.demn) from=50u to=100u
+meas tran dem0p avg v(xdut.xch.demp) from=30u to=50u
+meas tran dem0n avg v(xdut.xch.demn) from=30u to=50u
+meas tran dem5p avg v(xdut.xch.demp) from=75u to=100u
+meas tran dem5n avg v(xdut.xch.demn) from=75u to=100u
 let dem0 = dem0p - dem0n
-alter vdet dc = 5m
-tran 100n 100u
-meas tran dem5p avg v(xdut.xch.demp) from=50u to=100u
-meas tran dem5n avg v(xdut.xch.demn) from=50u to=100u
 let gain = ((dem5p - dem5n) - dem0) / 5m
 let low_gain_db = 20 * log10(gain)
 print low_gain_db
