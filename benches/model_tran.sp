@@ -38,13 +38,13 @@ rloadn outn vcm 500k
 save xdut.xch.demp xdut.xch.demn dout_a dout_b vddd
 .include $ROOT/benches/calibration.ctl
 
-* The demodulator's mean over ten chopper cycles after ten of warm-up. With
+* The demodulator's mean over six chopper cycles after six of warm-up. With
 * no mismatch the demodulator gives 60 uV at 0 mV (tt), 0.08% of its output
 * at 1 mV, so no run at 0 mV is made. The low-pass's DC gain comes from the
 * .ac deck.
-tran 100n 100u
-meas tran dem1p avg v(xdut.xch.demp) from=50u to=100u
-meas tran dem1n avg v(xdut.xch.demn) from=50u to=100u
+tran 100n 60u
+meas tran dem1p avg v(xdut.xch.demp) from=30u to=60u
+meas tran dem1n avg v(xdut.xch.demn) from=30u to=60u
 let dem_gain = (dem1p - dem1n) / 1m
 print dem_gain
 .endc
