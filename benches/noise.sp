@@ -31,9 +31,9 @@ rdet det inp 10k noisy=0
 xmod inp 0 modp modn ph1 ph1b ph2 ph2b vddd 0 modulator
 xta trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 ta0 ta1 ta2 ta3 ta4 vdda 0 trim_driver
 xtb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 tb0 tb1 tb2 tb3 tb4 vdda 0 trim_driver
-xsa modp modn sap san clpa clna vcm vbp vddd ta0 ta1 ta2 ta3 ta4 cal_en cal_clr hp hn vdda 0 biquad_in
-xsb sap san sbp sbn clpb clnb vcm vbp vddd tb0 tb1 tb2 tb3 tb4 cal_en cal_clr hp hn vdda 0 biquad
-xtune cal_en cal_pol cal_store cal_strobe clpa clna sap san clpb clnb sbp sbn hp hn dout_a dout_b vdda vddd 0 tuner
+xsa modp modn sap san clpa clna vcm vbp vddd ta0 ta1 ta2 ta3 ta4 cal_en cal_clr hpa hna vdda 0 biquad_in
+xsb sap san sbp sbn clpb clnb vcm vbp vddd tb0 tb1 tb2 tb3 tb4 cal_en cal_clr hpb hnb vdda 0 biquad
+xtune cal_en cal_pol cal_store cal_strobe clpa clna sap san clpb clnb sbp sbn hpa hna hpb hnb dout_a dout_b vdda vddd 0 tuner
 xmux sap san sbp sbn muxp muxn vddd vdda 0 range_mux
 xdem muxp muxn demp demn ph1 ph1b ph2 ph2b vddd 0 demodulator
 xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass

@@ -50,11 +50,11 @@ rtick tick 0 1meg
 
 * SECTION A
 * CL nodes from bench sources, output nodes on their capacitors held from
-* hp and hn through the section's switches, and gm3's current into them.
+* hpa and hna through the section's switches, and gm3's current into them.
 bclpa clpa 0 v = {vcl} + 0.5 * (({offset} - {xa}) * v(shape1) + ({offset} + {xa}) * v(shape2))
 bclna clna 0 v = {vcl} - 0.5 * (({offset} - {xa}) * v(shape1) + ({offset} + {xa}) * v(shape2))
-xholdpa outpa cal_en hp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xholdna outna cal_en hn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdpa outpa cal_en hpa 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdna outna cal_en hna 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 coutpa outpa 0 25p
 coutna outna 0 25p
 bgm3pa outpa 0 i = {gm3a} * (v(clpa) - v(clna))
@@ -63,21 +63,22 @@ bgm3na outna 0 i = -{gm3a} * (v(clpa) - v(clna))
 * SECTION B
 bclpb clpb 0 v = {vcl} + 0.5 * (({offset} - {xb}) * v(shape1) + ({offset} + {xb}) * v(shape2))
 bclnb clnb 0 v = {vcl} - 0.5 * (({offset} - {xb}) * v(shape1) + ({offset} + {xb}) * v(shape2))
-xholdpb outpb cal_en hp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xholdnb outnb cal_en hn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdpb outpb cal_en hpb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xholdnb outnb cal_en hnb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 coutpb outpb 0 20p
 coutnb outnb 0 20p
 bgm3pb outpb 0 i = {gm3b} * (v(clpb) - v(clnb))
 bgm3nb outnb 0 i = -{gm3b} * (v(clpb) - v(clnb))
 
 * TUNER UNDER TEST
-xdut cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hp hn dout_a dout_b vdda vddd 0 tuner
+xdut cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hpa hna hpb hnb dout_a dout_b vdda vddd 0 tuner
 cdout_a dout_a 0 5f
 cdout_b dout_b 0 5f
 
 * STATIC TUNER FOR THE OUTPUT IMPEDANCE
-* Enabled with pol = 1 and store high, both sections' output nodes on hp,
-* and a DC load current with an AC probe on hp.
+* Enabled with pol = 1 and store high, each section's output nodes on its
+* own held levels, and a DC load current with an AC probe on hpa, whose
+* section has the larger output capacitors.
 vzdda zdda 0 {vdd}
 vzddd zddd 0 {vddd}
 vzen zen 0 {vddd}
@@ -85,16 +86,16 @@ vzpol zpol 0 {vddd}
 vzstore zstore 0 {vddd}
 vzstrobe zstrobe 0 0
 vzcl zcl 0 {vcl}
-xzout zen zpol zstore zstrobe zcl zcl zpa zna zcl zcl zpb znb zhp zhn zda zdb zdda zddd 0 tuner
-xzholdpa zpa zen zhp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzholdna zna zen zhn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzholdpb zpb zen zhp 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzholdnb znb zen zhn 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzout zen zpol zstore zstrobe zcl zcl zpa zna zcl zcl zpb znb zhpa zhna zhpb zhnb zda zdb zdda zddd 0 tuner
+xzholdpa zpa zen zhpa 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdna zna zen zhna 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdpb zpb zen zhpb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzholdnb znb zen zhnb 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 czpa zpa 0 25p
 czna zna 0 25p
 czpb zpb 0 20p
 cznb znb 0 20p
-izload zhp 0 dc 6u ac 1
+izload zhpa 0 dc 6u ac 1
 
 .control
 set noaskquit
@@ -113,15 +114,15 @@ set vdd_text = "$&vdd_now"
 set vddd_text = "$&vddd_now"
 
 * OUTPUT IMPEDANCE
-* The largest impedance of hp from 1 Hz to 100 kHz, the buffer sinking and
+* The largest impedance of hpa from 1 Hz to 100 kHz, the buffer sinking and
 * then sourcing 6 uA.
 ac dec 20 1 100k
-let zmag = abs(v(zhp))
+let zmag = abs(v(zhpa))
 meas ac zsink max zmag
 set zsink_text = "$&zsink"
 alter @izload[dc] = -6u
 ac dec 20 1 100k
-let zmag = abs(v(zhp))
+let zmag = abs(v(zhpa))
 meas ac zsource max zmag
 let buffer_rout_ohm = zsource
 if $zsink_text gt zsource

@@ -1,4 +1,4 @@
-.subckt tuner cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hp hn dout_a dout_b vdda vddd vss
+.subckt tuner cal_en pol store strobe clpa clna outpa outna clpb clnb outpb outnb hpa hna hpb hnb dout_a dout_b vdda vddd vss
 
 * CONTROL
 xinven enb cal_en vddd vss tuner_inv
@@ -68,18 +68,19 @@ xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * each store never reaches the held levels. Np and Nn draw the charge of Cs
 * and Cr at wake-up, so their level vb comes from a follower, which sources
 * fast. The later stages' ties take only their coupling capacitors' charge
-* and sit on vl directly.
+* and sit on vl directly. The string is res_high_po, because the kit's
+* res_xhigh_po model overflows in ngspice at slow_hot at this length.
 xlvlsw l10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xrlvl10 l10 l9 vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ 0.74 MOhm, 0.24 uA for the string at tt
-xrlvl9 l9 l8 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl8 l8 l7 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl7 l7 l6 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl6 l6 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl5 l5 l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl4 l4 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl3 l3 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl2 l2 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=100
-xrlvl1 l1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xrlvl10 l10 l9 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 MOhm, 0.6 uA for the string at tt
+xrlvl9 l9 l8 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl8 l8 l7 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl7 l7 l6 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl6 l6 l5 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl5 l5 l4 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl4 l4 l3 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl3 l3 l2 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl2 l2 l1 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl1 l1 vss vss sky130_fd_pr__res_high_po_0p35 l=300
 xcvl l5 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds vl = vdda / 2 against the ties
 xcvg l7 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds the follower's gate
 xvbfol vdda l7 vb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vb = 0.7 vdda less one low-Vt drop, 0.7 V to 1.05 V over the corners
@@ -162,14 +163,19 @@ xrdiv1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=45
 * POLARITY
 * The levels swap ahead of the buffers, so that each buffer's offset stays
 * on its own output.
-xpolpa bufinp poli t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hp high
-xpolpb bufinp polb t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hp low
-xpolna bufinn poli t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hn low
-xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hn high
+xpolpa bufinp poli t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hpa and hpb high
+xpolpb bufinp polb t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hpa and hpb low
+xpolna bufinn poli t17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 1, hna and hnb low
+xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pol = 0, hna and hnb high
 
 * BUFFERS
-xbufp bufinp hp pbias nbias en enb vdda vss tuner_buf
-xbufn bufinn hn pbias nbias en enb vdda vss tuner_buf
+* One pair for each section, both from the same polarity switches. On a
+* shared pair, section B's gm1 returned the held difference onto section
+* A's held node and both sections' gm3 currents sagged the same outputs.
+xbufpa bufinp hpa pbias nbias en enb vdda vss tuner_buf
+xbufna bufinn hna pbias nbias en enb vdda vss tuner_buf
+xbufpb bufinp hpb pbias nbias en enb vdda vss tuner_buf
+xbufnb bufinn hnb pbias nbias en enb vdda vss tuner_buf
 
 * SECTION A CS, 9 UNITS A SIDE
 * c0 is the top plate, on the comparator node.
@@ -253,62 +259,62 @@ xcraop25 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop26 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop27 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop28 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn1 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrahn2 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn3 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn4 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn5 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn6 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn7 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn8 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn9 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn10 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn11 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn12 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn13 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn14 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn15 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn16 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn17 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn18 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn19 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn20 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn21 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn22 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn23 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn24 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn25 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn26 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn27 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahn28 npa hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp1 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrahp2 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp3 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp4 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp5 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp6 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp7 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp8 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp9 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp10 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp11 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp12 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp13 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp14 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp15 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp16 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp17 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp18 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp19 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp20 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp21 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp22 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp23 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp24 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp25 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp26 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp27 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrahp28 nna hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn1 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrahn2 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn3 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn4 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn5 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn6 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn7 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn8 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn9 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn10 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn11 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn12 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn13 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn14 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn15 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn16 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn17 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn18 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn19 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn20 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn21 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn22 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn23 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn24 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn25 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn26 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn27 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahn28 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp1 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrahp2 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp3 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp4 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp5 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp6 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp7 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp8 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp9 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp10 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp11 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp12 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp13 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp14 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp15 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp16 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp17 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp18 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp19 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp20 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp21 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp22 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp23 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp24 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp25 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp26 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp27 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrahp28 nna hpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION A COMPARATOR
 xcmpa npa nna vb l5 s1 s2 s3 track lclk dout_a nbias en enb vdda vddd vss tuner_cmp
@@ -419,73 +425,75 @@ xcrbop27 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop28 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop29 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop30 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn1 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbhn2 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn3 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn4 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn5 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn6 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn7 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn8 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn9 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn10 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn11 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn12 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn13 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn14 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn15 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn16 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn17 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn18 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn19 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn20 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn21 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn22 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn23 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn24 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn25 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn26 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn27 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn28 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn29 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhn30 npb hn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp1 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
-xcrbhp2 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp3 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp4 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp5 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp6 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp7 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp8 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp9 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp10 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp11 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp12 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp13 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp14 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp15 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp16 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp17 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp18 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp19 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp20 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp21 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp22 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp23 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp24 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp25 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp26 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp27 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp28 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp29 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcrbhp30 nnb hp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn1 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbhn2 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn3 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn4 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn5 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn6 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn7 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn8 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn9 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn10 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn11 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn12 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn13 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn14 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn15 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn16 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn17 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn18 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn19 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn20 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn21 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn22 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn23 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn24 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn25 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn26 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn27 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn28 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn29 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn30 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp1 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
+xcrbhp2 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp3 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp4 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp5 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp6 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp7 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp8 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp9 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp10 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp11 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp12 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp13 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp14 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp15 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp16 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp17 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp18 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp19 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp20 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp21 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp22 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp23 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp24 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp25 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp26 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp27 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp28 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp29 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp30 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp
 
 * WIRE LOADS
-cwire_hp hp vss 30f
-cwire_hn hn vss 30f
+cwire_hpa hpa vss 30f
+cwire_hna hna vss 30f
+cwire_hpb hpb vss 30f
+cwire_hnb hnb vss 30f
 cwire_track track vss 10f
 cwire_lclk lclk vss 10f
 .ends tuner
@@ -494,13 +502,20 @@ cwire_lclk lclk vss 10f
 
 * INPUT STAGE
 * Mirrors are repeated copies of the 2/4 bias diodes, whose ratio does not
-* move with width.
-xtaila tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xtailb tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xinm dm out tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feedback side, near weak inversion
-xinp x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinm
-xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode
-xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmird
+* move with width. The tail is eight instances rather than m=8, because the
+* copies of one instance share a single mismatch draw.
+xtail1 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA each, 4 uA in all
+xtail2 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail5 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail6 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail7 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail8 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinm dm out tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback side, near weak inversion at 2 uA
+xinp x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xinm
+xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 2 uA
+xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmird
 
 * CLASS-AB CONTROL
 * The floating pair carries 0.5 uA from y to x. Its gates sit one output
@@ -521,7 +536,7 @@ xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * OUTPUT
 xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.6 uA idle at tt, sinks the held node's current
 xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 6.6 uA idle at tt, sources it
-xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=40 $ 3 pF Miller capacitor, 69 degrees of margin into 50 pF and 79 into 20 pF at tt
+xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=66 $ 5 pF Miller capacitor, 57 degrees of margin or more into 25 pF at tt, slow_hot and fast_cold
 
 * POWER-DOWN
 xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off
