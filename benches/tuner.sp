@@ -178,8 +178,12 @@ foreach case 0 1 2 3 4
     alterparam kb = $kb_text
     reset
     tran 50n 30u
-    meas tran da find v(dout_a) at=29.9u
-    meas tran db find v(dout_b) at=29.9u
+
+    * dout is read before store rises again at 27.5 us. The static decision
+    * stage follows its tied inputs from then on, so a later read gives the
+    * comparator's offset and not the decision.
+    meas tran da find v(dout_a) at=27.4u
+    meas tran db find v(dout_b) at=27.4u
     if da gt $vddd_text / 2
       set hi_a = $ka_text
     else

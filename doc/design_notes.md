@@ -116,3 +116,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Section B's threshold 8% off.** With the decisions right, section A's comparator crossed between codes 12 and 13, close to the 12.1 where its f0 reaches 200 kHz, but section B's crossed near code 20, where f0_b is about 175 kHz. The comparator itself held its ratio (Cr:Cs of 3.118 at the crossing against 56:18 = 3.111), so the error lies in the section, whose CL swing runs about 7.8% above the swing its own f0 gives (gm3 against 2 gm4 and the unequal gate loads, as under Calibration). Section B's Cr is now 60 units a side, a ratio of 3.333, and the tuner bench takes section B's a 7% above pi (1 - 0.009). The ac bench at tt then gave f0_a of 203.0 kHz, f0_b of 199.0 kHz and f0 of 200.7 kHz.
 - **Held difference rings after each clear.** In the same deck the held difference swung from 57 mV to 42 mV and back within 2 us after the clear opened, and it was still 3% from its mean at E3 and E5. Both sections' output nodes and section B's ten gm1 inputs sit on the two buffers, and section B's gm1 returns the held difference onto its own held node, a negative load of about -8 kOhm against the buffers' 0.5 kOhm to 2.1 kOhm. This is why the code still moves by one with the clock's duty. Not mended.
 - **Held difference lost at slow_hot.** The ac bench at slow_hot found codes 12 and 12 (f0 178.7 kHz), and 9 to 16 over 45% to 55% duty. In a one-decision deck at slow_hot the held difference of section A averaged 37 mV over the second integration, against 46.9 mV nominal, but stood at -17 mV at E5 at code 6 and at +15 mV at code 12. Np and Nn were then 24 mV and 16 mV apart, and both decisions kept the bit. The buffers do not hold the output nodes at the end of the second integration at this corner. Not mended.
+- **Own buffer pair for each section.** With one pair on both sections, both sections' gm3 currents sagged the same two outputs, and section B's gm1 returned the held difference onto section A's held node. At slow_hot the held difference was gone before the strobe and the ac bench found codes 12 and 12 (f0 178.7 kHz). Each section now has its own pair (hpa and hna for section A, hpb and hnb for section B), and both pairs take their inputs from the same polarity switches. The buffer is also stiffer. Its tail is 4 uA from eight separate copies of the 2/4 bias device, because the copies of one instance with m share a single mismatch draw, and the input pair is 16/2 with an 8/4 mirror. With the 3 pF Miller capacitor the larger input gm left 46 to 49 degrees of margin into 25 pF (a scratch deck with the loop broken at the feedback gate, tt, slow_hot and fast_cold, with 0 and +-6 uA of load). The capacitor is now 5 pF, which gives 57 to 60 degrees into 25 pF and 61 to 63 degrees into 20 pF. The ac bench then gives the figures below, with the same codes at 45%, 50% and 55% duty at every corner.
+
+  | Corner | code_a | code_b | f0 (kHz) | f0_a (kHz) | f0_b (kHz) | q_a | q_b |
+  |---|---|---|---|---|---|---|---|
+  | tt | 11 | 12 | 200.7 | 203.0 | 199.0 | 1.001 | 0.986 |
+  | slow_hot | 6 | 5 | 200.2 | 201.3 | 199.8 | 1.003 | 1.009 |
+  | slow_cold | 8 | 6 | 203.3 | 205.2 | 202.2 | 0.988 | 1.014 |
+  | fast_cold | 18 | 20 | 200.7 | 202.1 | 199.8 | 1.003 | 0.966 |
+  | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
+
+  On the tuner bench at tt the threshold error with gm3's load is -0.40% in section A and -0.26% in section B, the buffer's output impedance is 413 Ohm, and the pol flip settles in 1.63 us.
+- **Calibration current doubled.** The four buffers raise the tuner's current during cal_en from 24.9 uA to 58.6 uA at tt (tuner bench), against 25 uA. Each buffer draws about 12.9 uA at tt, of which 6.6 uA is the output's idle current and 4 uA the tail. Not mended.
+- **Input-level string overflowed at slow_hot.** The kit's res_xhigh_po model stopped ngspice at slow_hot in this string (Error: 3.5e173 out of range for ^ in xtune.xrlvl4, in the ac, noise and model decks), and the error voids the run. The string is now ten res_high_po_0p35 units of l=300 on the same taps, about 3 MOhm and 0.6 uA at tt in place of 0.24 uA. vb and vl move by under 3 mV (0.706 V and 0.897 V at tt). The ac and stability runs at slow_hot hold no Error line, so the tuner's other res_xhigh_po devices (the reference resistor and the preamplifier loads) do not overflow there.
+- **Tuner bench read dout after the ties closed.** Since the static decision stage replaced the latch, dout follows the comparator for as long as lclk is high. Store rises again at 27.5 us and ties Np and Nn to vb, and the bench read dout at 29.9 us, so every decision gave the comparator's offset and both thresholds ran to the top of the search (+8%). dout is now read at 27.4 us.
