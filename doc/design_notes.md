@@ -126,7 +126,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | fast_cold | 18 | 20 | 200.7 | 202.1 | 199.8 | 1.003 | 0.966 |
   | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
 
-  On the tuner bench at tt the threshold error with gm3's load is -0.40% in section A and -0.26% in section B, the buffer's output impedance is 413 Ohm, and the pol flip settles in 1.63 us.
-- **Calibration current doubled.** The four buffers raise the tuner's current during cal_en from 24.9 uA to 58.6 uA at tt (tuner bench), against 25 uA. Each buffer draws about 12.9 uA at tt, of which 6.6 uA is the output's idle current and 4 uA the tail. Not mended.
+  On the tuner bench at tt the threshold error with gm3's load is -0.40% in section A and -0.26% in section B (within 0.01% for +-20 mV of offset), and without the load -0.06% and +0.07%. The held difference now sags by 4.9% over an integration, the buffer's output impedance is 413 Ohm, and the pol flip settles in 1.63 us.
+- **Calibration current more than doubled.** The four buffers raise the tuner's current during cal_en from 24.9 uA to 58.6 uA at tt (tuner bench), against 25 uA. Each buffer draws about 12.9 uA at tt, of which 6.6 uA is the output's idle current and 4 uA the tail. Not mended.
 - **Input-level string overflowed at slow_hot.** The kit's res_xhigh_po model stopped ngspice at slow_hot in this string (Error: 3.5e173 out of range for ^ in xtune.xrlvl4, in the ac, noise and model decks), and the error voids the run. The string is now ten res_high_po_0p35 units of l=300 on the same taps, about 3 MOhm and 0.6 uA at tt in place of 0.24 uA. vb and vl move by under 3 mV (0.706 V and 0.897 V at tt). The ac and stability runs at slow_hot hold no Error line, so the tuner's other res_xhigh_po devices (the reference resistor and the preamplifier loads) do not overflow there.
 - **Tuner bench read dout after the ties closed.** Since the static decision stage replaced the latch, dout follows the comparator for as long as lclk is high. Store rises again at 27.5 us and ties Np and Nn to vb, and the bench read dout at 29.9 us, so every decision gave the comparator's offset and both thresholds ran to the top of the search (+8%). dout is now read at 27.4 us.
