@@ -82,16 +82,18 @@ cloadn outn 0 20p
 rloadp outp vcm 500k
 rloadn outn vcm 500k
 
-.option klu
+* d_cosim sets trtol to 1 for the whole deck. xtrtol raises it to 3 only,
+* because at 5 and above ngspice rejected steps across clock edges that the
+* Icarus image had already passed, and the shim printed time reversal errors.
+.option klu xtrtol=3
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save outp outn det enable en lpf_rst ready vvdda#branch vvddd#branch vcm cal_en cal_clr xdut.xch.sap xdut.xch.san xdut.xch.sbp xdut.xch.sbn trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
-* d_cosim lowers trtol to 1 for the whole deck. It stays there, because the
-* Icarus image can't step back when a longer step is rejected.
 tran 100n 600u
+rusage all
 let vout = v(outp) - v(outn)
 let vin = v(det)
 let isupply = -(i(vvdda) + i(vvddd))
