@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Chain bench with trtol at 3.** With xtrtol=3 the chain took 20,489 accepted timepoints at tt and 11 CPU-minutes, against 31,447 and 16 CPU-minutes with trtol at 1, and every figure held at the five corners (the same codes, gain within 0.001 dB, settling within 0.02 us, held error within 0.13 points). Over the five corners it took 1.44 to 1.54 times fewer accepted timepoints and 1.2 to 1.8 times less CPU, short of the factor of two that CI needs. At xtrtol=5 the tt run printed time reversal errors at 67.5 us, and so did an xtrtol=3 run without the 100 ns step limit (67.5 us and 137.5 us), so both stay as they are. xtrtol=4 was clean over the first 150 us at tt but took only 11% fewer timepoints than 3 there. Over the first 150 us, gear integration took 38% more timepoints than the trapezoidal rule and moved code B from 13 to 14. Stopping at 500 us moved settling at slow_hot from 384.1 us to 376.6 us, because the output still drifts there, so the run keeps its 600 us. Most of the time goes to the clock edges, where the median step is 0.2 ns, and device loading takes three quarters of it.
 - **Decisions follow the solver's rounding.** The same chain deck at tt gave code B's first decision one way with the default solver and the other way with KLU (8 in place of 24 after the first bit), and codes 13/18, 9/19 and 17/18 with steps of 20 ns, 250 ns and 100 ns with KLU. A decision that turns on the solver's rounding is taken on no input at all, so the comparator's latch, not the sections, set these codes.
 
-- **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. The bench stays outside CI for its 2.4 CPU-minutes a sample, and its rows are listed in signoff/pending.
+- **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18.
 
 ## Low-pass
 
