@@ -115,15 +115,19 @@ Each section's capacitors are a fixed MOS capacitor and five binary banks of the
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds.
 
-The ac bench of a sign-off run of 38b9da6 (schematics with the extracted section B, each corner's own search) gave these codes and centres. The search misses at slow_hot, where the held levels lose their difference before the strobe and both integrations of a bit read high. That row is listed in signoff/pending.
+Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner draws 58.6 uA while cal_en is high at tt (tuner bench) and nothing after, above the 30 uA that the calibration may take (listed in signoff/pending).
 
-| Corner | code_a | code_b | f0_a (kHz) | f0_b (kHz) | f0 (kHz) |
-|---|---|---|---|---|---|
-| slow_hot | 12 | 12 | 180.9 | 177.0 | 178.7 (missed) |
-| tt | 11 | 12 | 203.0 | 199.0 | 200.7 |
-| slow_cold | 7 | 5 | 209.0 | 205.9 | 207.0 |
-| fast_cold | 18 | 20 | 202.1 | 199.8 | 200.7 |
-| fast_hot | 17 | 20 | 196.3 | 193.6 | 194.7 |
+The sign-off run of 57aa210 (`bash .ci/run` in a fresh clone, schematics with the extracted section B, each bench's own search at its own corner) gave these codes and centres. The ac bench's figures come from an .ac run after its search, and the chain bench's codes from the sequencer acting through d_cosim.
+
+| Corner | code_a | code_b | f0_a (kHz) | f0_b (kHz) | f0 (kHz) | Chain codes |
+|---|---|---|---|---|---|---|
+| tt | 11 | 12 | 203.0 | 199.0 | 200.7 | 11, 12 |
+| slow_hot | 6 | 5 | 201.3 | 199.8 | 200.2 | 6, 5 |
+| slow_cold | 8 | 6 | 205.2 | 202.2 | 203.3 | 8, 6 |
+| fast_cold | 18 | 20 | 202.1 | 199.8 | 200.7 | 18, 20 |
+| fast_hot | 16 | 19 | 199.5 | 196.6 | 197.7 | 16, 19 |
+
+Over the 30 fixed-seed mismatch samples at tt (`make calsamples` on the same circuits) the codes ran from 7 to 16 and 8 to 18, f0_a from 198.6 to 204.9 kHz and f0_b from 197.0 to 201.6 kHz. The search is also run with a 45% and a 55% clock at tt (row f0_duty).
 
 | Signal | Direction | Meaning |
 |---|---|---|
