@@ -93,8 +93,6 @@ xww whi whi wwop wwon vcm vbp vddd vdda 0 gm_wide
 vwlo wlo 0 dc 0.1
 xwi wlo wlo wiop wion vcm vbp vddd vdda 0 gm_in
 
-.option klu
-
 .control
 * TAIL MARGINS ON 6 MV OF INPUT DC
 * From the replicas: gm_wide for gm2 and gm4 (inputs on the output node),

@@ -36,6 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Chain bench past CI's time.** The chain took 50 minutes of CPU at tt and the whole CI of f57e72b did not finish in two hours. ngspice lowers trtol from 7 to 1 for the whole deck as soon as it holds an XSPICE device, here d_cosim and its bridges, so the chain alone ran with a seven times tighter truncation limit than every other bench (28,326 timepoints for 600 us with a 250 ns step limit, against 2,564 for the first 120 us at trtol 7). A scratch copy with xtrtol set to 7, on KLU and with a 100 ns step limit took 14.5 minutes and gave 36.49 dB, 339 us of settling and 373.7 uA. The whole sign-off run of 38b9da6 then voided the chain at fast_cold, because ngspice rejected a step across a clock edge after the Icarus image had passed it, and the shim printed 'time reversal' errors (twelve at 67.5 us and 87.5 us). The image can't step back, so the chain keeps trtol at 1 and gains its time from KLU and the 100 ns step limit alone. The same change took the offset bench from 12.2 to 4.3 minutes a sample (100 ns step and KLU, 1.070 uV and 36.933 dB against 1.074 uV and 36.941 dB at tt), and the section bench from 11 to 8 minutes with KLU alone and equal figures.
 - **Chain bench with trtol at 3.** With xtrtol=3 the chain took 20,489 accepted timepoints at tt and 11 CPU-minutes, against 31,447 and 16 CPU-minutes with trtol at 1, and every figure held at the five corners (the same codes, gain within 0.001 dB, settling within 0.02 us, held error within 0.13 points). Over the five corners it took 1.44 to 1.54 times fewer accepted timepoints and 1.2 to 1.8 times less CPU, short of the factor of two that CI needs. At xtrtol=5 the tt run printed time reversal errors at 67.5 us, and so did an xtrtol=3 run without the 100 ns step limit (67.5 us and 137.5 us), so both stay as they are. xtrtol=4 was clean over the first 150 us at tt but took only 11% fewer timepoints than 3 there. Over the first 150 us, gear integration took 38% more timepoints than the trapezoidal rule and moved code B from 13 to 14. Stopping at 500 us moved settling at slow_hot from 384.1 us to 376.6 us, because the output still drifts there, so the run keeps its 600 us. Most of the time goes to the clock edges, where the median step is 0.2 ns, and device loading takes three quarters of it.
+- **Section bench stalled on KLU at slow_hot.** On KLU the section bench ran 8 minutes at the other corners but passed its 60-minute limit at slow_hot in the sign-off run of a05996f, which voided gm_compression there. With the default solver the same deck at slow_hot finished in about 11 minutes on a loaded machine and gave 0.446%. The bench is back on the default solver.
 - **Decisions follow the solver's rounding.** The same chain deck at tt gave code B's first decision one way with the default solver and the other way with KLU (8 in place of 24 after the first bit), and codes 13/18, 9/19 and 17/18 with steps of 20 ns, 250 ns and 100 ns with KLU. A decision that turns on the solver's rounding is taken on no input at all, so the comparator's latch, not the sections, set these codes.
 
 - **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18.
