@@ -172,10 +172,22 @@ xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * One pair for each section, both from the same polarity switches. On a
 * shared pair, section B's gm1 returned the held difference onto section
 * A's held node and both sections' gm3 currents sagged the same outputs.
-xbufpa bufinp hpa pbias nbias en enb vdda vss tuner_buf
-xbufna bufinn hna pbias nbias en enb vdda vss tuner_buf
-xbufpb bufinp hpb pbias nbias en enb vdda vss tuner_buf
-xbufnb bufinn hnb pbias nbias en enb vdda vss tuner_buf
+xbufpa bufinp hpa pbias nbias vbn vbp en enb vdda vss tuner_buf
+xbufna bufinn hna pbias nbias vbn vbp en enb vdda vss tuner_buf
+xbufpb bufinp hpb pbias nbias vbn vbp en enb vdda vss tuner_buf
+xbufnb bufinn hnb pbias nbias vbn vbp en enb vdda vss tuner_buf
+
+* CLASS-AB BIAS
+* One pair of chains sets the idle current of all four output stages. Their
+* gates load vbn and vbp only, as the tails already load pbias and nbias.
+xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xfn
+xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xoutn at 3:8, 3.3 uA idle at tt
+xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfp
+xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xoutp at 3:8
+xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
+xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 
 * SECTION A CS, 9 UNITS A SIDE
 * c0 is the top plate, on the comparator node.
@@ -498,23 +510,17 @@ cwire_track track vss 10f
 cwire_lclk lclk vss 10f
 .ends tuner
 
-.subckt tuner_buf inp out pbias nbias en enb vdda vss
+.subckt tuner_buf inp out pbias nbias vbn vbp en enb vdda vss
 
 * INPUT STAGE
 * Mirrors are repeated copies of the 2/4 bias diodes, whose ratio does not
-* move with width. The tail is eight instances rather than m=8, because the
+* move with width. The tail is two instances rather than m=2, because the
 * copies of one instance share a single mismatch draw.
-xtail1 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA each, 4 uA in all
+xtail1 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA each, 1 uA in all
 xtail2 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail3 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail4 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail5 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail6 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail7 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail8 tail pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinm dm out tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback side, near weak inversion at 2 uA
+xinm dm out tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feedback side, weak inversion at 0.5 uA
 xinp x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xinm
-xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 2 uA
+xmird dm dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode, 0.5 uA
 xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmird
 
 * CLASS-AB CONTROL
@@ -526,23 +532,20 @@ xabsrc y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xabsnk x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
 xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA, same density as xcn2
 xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, same density as xcp2
-xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xfn
-xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xoutn, 1:8
-xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfp
-xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xoutp, 1:8
 
 * OUTPUT
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6.6 uA idle at tt, sinks the held node's current
-xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 6.6 uA idle at tt, sources it
-xcc out x sky130_fd_pr__cap_mim_m3_1 w=36 l=66 $ 5 pF Miller capacitor, 57 degrees of margin or more into 25 pF at tt, slow_hot and fast_cold
+* The resistor moves the Miller zero into the left half-plane, which buys
+* back the margin that the low idle current costs into 50 pF. Keep it near
+* 70 kOhm, because 120 kOhm with 1.5 pF left 17 degrees into 20 pF at
+* slow_hot with 9.4 uA of load.
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sources it
+xrz out ccz vss sky130_fd_pr__res_high_po_0p35 l=70 $ 70 kOhm
+xcc ccz x sky130_fd_pr__cap_mim_m3_1 w=36 l=26 $ 2 pF Miller capacitor
 
 * POWER-DOWN
 xpdx x enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink off
 xpdy y en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source off
-xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
-xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 .ends tuner_buf
 
 .subckt tuner_cmp np nn vb vl s1 s2 s3 track lclk dout nbias en enb vdda vddd vss
