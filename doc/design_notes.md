@@ -131,7 +131,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Calibration current more than doubled.** The four buffers raise the tuner's current during cal_en from 24.9 uA to 58.6 uA at tt (tuner bench), against 25 uA. Each buffer draws about 12.9 uA at tt, of which 6.6 uA is the output's idle current and 4 uA the tail. Not mended.
 - **Input-level string overflowed at slow_hot.** The kit's res_xhigh_po model stopped ngspice at slow_hot in this string (Error: 3.5e173 out of range for ^ in xtune.xrlvl4, in the ac, noise and model decks), and the error voids the run. The string is now ten res_high_po_0p35 units of l=300 on the same taps, about 3 MOhm and 0.6 uA at tt in place of 0.24 uA. vb and vl move by under 3 mV (0.706 V and 0.897 V at tt). The ac and stability runs at slow_hot hold no Error line, so the tuner's other res_xhigh_po devices (the reference resistor and the preamplifier loads) do not overflow there.
 - **Tuner bench read dout after the ties closed.** Since the static decision stage replaced the latch, dout follows the comparator for as long as lclk is high. Store rises again at 27.5 us and ties Np and Nn to vb, and the bench read dout at 29.9 us, so every decision gave the comparator's offset and both thresholds ran to the top of the search (+8%). dout is now read at 27.4 us.
-- **Buffers cut to about 5 uA each.** The tuner drew 58.6 uA during calibration at tt (tuner bench) against 30 uA, because each of the four buffers idled its output at 6.6 uA and ran a 4 uA tail. The tail is now two copies of the bias device (1 uA), the outputs idle at 3.3 uA from replicas at 3:8, and one pair of class-AB chains sets all four buffers. The lower idle current pulls the output pole down, so the Miller capacitor is 2 pF with 70 kOhm in series. In a scratch deck of one buffer with the loop broken at the feedback gate, the margin is at least 50 degrees into 20 pF, 35 pF and 50 pF at all five corners with 0, +-6 uA and +-9.4 uA of load. The old buffer had 44 degrees into 50 pF at fast_cold. The tuner bench at tt now gives 28.2 uA, an output impedance of 793 Ohm against 413 Ohm, a sag of 9.1% over an integration and a pol flip settled in 1.65 us. Its threshold error is -0.27% in section A and +0.29% in section B at worst over the five cases. In a DC scratch deck of the tuner alone with cal_en high, the current is 19.3 uA at slow_hot, 16.6 uA at slow_cold, 38.5 uA at fast_cold and 43.0 uA at fast_hot, so the fast corners remain over 30 uA. The ac bench gives the figures below, with the same codes at 45%, 50% and 55% duty except at slow_cold, where section B takes code 8 at 55% (f0 201.5 kHz). Section A's code at slow_cold fell from 8 to 7, which leaves f0_a 1 kHz inside the limit.
+- **Buffers cut to about 5 uA each.** The tuner drew 58.6 uA during calibration at tt (tuner bench) against 30 uA, because each of the four buffers idled its output at 6.6 uA and ran a 4 uA tail. The tail is now two copies of the bias device (1 uA), the outputs idle at 3.3 uA from replicas at 3:8, and one pair of class-AB chains sets all four buffers. The lower idle current pulls the output pole down, so the Miller capacitor is 2 pF with 70 kOhm in series. In a scratch deck of one buffer with the loop broken at the feedback gate, the margin is at least 50 degrees into 20 pF and 50 pF at all five corners with 0, +-6 uA and +-9.4 uA of load, and into 35 pF at tt, slow_hot and fast_cold. The old buffer had 44 degrees into 50 pF at fast_cold. The tuner bench at tt now gives 28.2 uA, an output impedance of 793 Ohm against 413 Ohm, a sag of 9.1% over an integration and a pol flip settled in 1.65 us. Its threshold error is -0.27% in section A and +0.29% in section B at worst over the five cases. In a DC scratch deck of the tuner alone with cal_en high, the current is 19.3 uA at slow_hot, 16.6 uA at slow_cold, 38.5 uA at fast_cold and 43.0 uA at fast_hot, so the fast corners remain over 30 uA. The ac bench gives the figures below, with the same codes at 45%, 50% and 55% duty except at slow_cold, where section B takes code 8 at 55% (f0 201.5 kHz). Section A's code at slow_cold fell from 8 to 7, which leaves f0_a 1 kHz inside the limit. A 1.5 pF capacitor with 90 kOhm, which lowers the output impedance by a fifth, gave the same codes at slow_cold and fast_hot and was not kept.
 
   | Corner | code_a | code_b | f0 (kHz) | f0_a (kHz) | f0_b (kHz) | q_a | q_b |
   |---|---|---|---|---|---|---|---|
