@@ -115,7 +115,7 @@ Each section's capacitors are a fixed MOS capacitor and five binary banks of the
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds.
 
-Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner draws 58.6 uA while cal_en is high at tt (tuner bench) and nothing after, above the 30 uA that the calibration may take (listed in signoff/pending).
+Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner draws 28.2 uA while cal_en is high at tt (tuner bench) and nothing after. At the fast corners it draws up to 43 uA (DC deck of the tuner alone), above the 30 uA that the calibration may take, which is listed in signoff/pending.
 
 The sign-off run of 57aa210 (`bash .ci/run` in a fresh clone, schematics with the extracted section B, each bench's own search at its own corner) gave these codes and centres. The ac bench's figures come from an .ac run after its search, and the chain bench's codes from the sequencer acting through d_cosim.
 
