@@ -127,7 +127,7 @@ The sign-off run of 57aa210 (`bash .ci/run` in a fresh clone, schematics with th
 | fast_cold | 18 | 20 | 202.1 | 199.8 | 200.7 | 18, 20 |
 | fast_hot | 16 | 19 | 199.5 | 196.6 | 197.7 | 16, 19 |
 
-Over the 30 fixed-seed mismatch samples at tt (`make calsamples` on the same circuits) the codes ran from 7 to 16 and 8 to 18, f0_a from 198.6 to 204.9 kHz and f0_b from 197.0 to 201.6 kHz. The search is also run with a 45% and a 55% clock at tt (row f0_duty).
+Over the 30 fixed-seed mismatch samples at tt (`make calsamples` on 4610769) the codes ran from 7 to 16 and 9 to 18, f0_a from 199.4 to 206.1 kHz and f0_b from 194.2 to 201.6 kHz. The search is also run with a 45% and a 55% clock at tt (row f0_duty).
 
 | Signal | Direction | Meaning |
 |---|---|---|

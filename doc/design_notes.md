@@ -39,7 +39,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Section bench stalled on KLU at slow_hot.** On KLU the section bench ran 8 minutes at the other corners but passed its 60-minute limit at slow_hot in the sign-off run of a05996f, which voided gm_compression there. With the default solver the same deck at slow_hot finished in about 11 minutes on a loaded machine and gave 0.446%. The bench is back on the default solver.
 - **Decisions follow the solver's rounding.** The same chain deck at tt gave code B's first decision one way with the default solver and the other way with KLU (8 in place of 24 after the first bit), and codes 13/18, 9/19 and 17/18 with steps of 20 ns, 250 ns and 100 ns with KLU. A decision that turns on the solver's rounding is taken on no input at all, so the comparator's latch, not the sections, set these codes.
 
-- **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18.
+- **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18. After the buffers' current cut, the same target on 4610769 gave f0_a 199.4 to 206.1 kHz and f0_b 194.2 to 201.6 kHz, codes 7 to 16 and 9 to 18.
 
 ## Low-pass
 
