@@ -117,17 +117,17 @@ At every wake-up each section measures its own gm4 against its own CL node. Its 
 
 Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner draws 28.2 uA while cal_en is high at tt (tuner bench) and nothing after. At the fast corners it draws up to 43 uA (DC deck of the tuner alone), above the 30 uA that the calibration may take, which is listed in signoff/pending.
 
-The sign-off run of 57aa210 (`bash .ci/run` in a fresh clone, schematics with the extracted section B, each bench's own search at its own corner) gave these codes and centres. The ac bench's figures come from an .ac run after its search, and the chain bench's codes from the sequencer acting through d_cosim.
+The sign-off run of 4610769 (`bash .ci/run` in a fresh clone, schematics with the extracted section B, each bench's own search at its own corner) gave these codes and centres. The ac bench's figures come from an .ac run after its search, and the chain bench's codes from the sequencer acting through d_cosim. At slow_cold the chain found section B one code higher than the ac bench, and f0_a there lies 1 kHz inside its limit.
 
 | Corner | code_a | code_b | f0_a (kHz) | f0_b (kHz) | f0 (kHz) | Chain codes |
 |---|---|---|---|---|---|---|
-| tt | 11 | 12 | 203.0 | 199.0 | 200.7 | 11, 12 |
-| slow_hot | 6 | 5 | 201.3 | 199.8 | 200.2 | 6, 5 |
-| slow_cold | 8 | 6 | 205.2 | 202.2 | 203.3 | 8, 6 |
-| fast_cold | 18 | 20 | 202.1 | 199.8 | 200.7 | 18, 20 |
-| fast_hot | 16 | 19 | 199.5 | 196.6 | 197.7 | 16, 19 |
+| tt | 11 | 13 | 203.0 | 195.7 | 199.0 | 11, 13 |
+| slow_hot | 5 | 6 | 205.2 | 196.2 | 200.2 | 5, 6 |
+| slow_cold | 7 | 7 | 209.0 | 198.7 | 203.3 | 7, 8 |
+| fast_cold | 18 | 21 | 202.2 | 196.9 | 199.3 | 18, 21 |
+| fast_hot | 17 | 20 | 196.3 | 193.6 | 194.7 | 17, 20 |
 
-Over the 30 fixed-seed mismatch samples at tt (`make calsamples` on 4610769) the codes ran from 7 to 16 and 9 to 18, f0_a from 199.4 to 206.1 kHz and f0_b from 194.2 to 201.6 kHz. The search is also run with a 45% and a 55% clock at tt (row f0_duty).
+Over the 30 fixed-seed mismatch samples at tt (`make calsamples` on 4610769) the codes ran from 7 to 16 and 9 to 18, f0_a from 199.4 to 206.1 kHz and f0_b from 194.2 to 201.6 kHz. The search at tt gave the same codes and 199.0 kHz with a 45% and a 55% clock (row f0_duty). At the six crossings of doc/crossings.md (ac bench on 059494d) f0 ran from 192.4 to 202.4 kHz, f0_a from 196.1 to 206.9 kHz and f0_b from 189.2 kHz (fast_hot_low_vdd, a miss) to 198.8 kHz, and section A's search reached code 0 at fast_hot_rc_high, so its banks leave no step to spare at the high-capacitance end.
 
 | Signal | Direction | Meaning |
 |---|---|---|

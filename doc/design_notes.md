@@ -98,6 +98,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Clipping swings not from a bench.** The model's clipping swings (1.0 V for section A and 1.2 V for section B, differential peak) come from two 30 us transistor transients at tt with 40 mV and 150 mV at the detector, run by hand outside the committed benches. No bench measures them, so the model's clipping, which the linearity record shows only beyond five times full scale, is an estimate.
 - **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
 
+- **Crossings after calibration.** The ac and offset benches at the six crossings (mk/crossings.py --bench ac --bench offset on 059494d) kept f0 within 192.4 to 202.4 kHz, but f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's search ended on code 0 at fast_hot_rc_high, where high capacitance and fast devices need less capacitance than the banks' floor gives. The high-range gain over two samples fell to 26.2 to 29.3 dB at fast_cold_rc_high and fast_hot_rc_high, where the offset bench still runs at the mid code without a search, which leaves the sections 15% to 20% off 200 kHz. Not mended.
+
 ## Tuner
 
 - **Capacitor ratio off the rounding point.** Cr:Cs of 25:4 gives 6.25, which is 0.38% above section A's a of 2 pi (1 - 0.009), more than the whole threshold budget. 56:9 and 56:18 of identical 43 fF units give 6.222 and 3.111, 0.07% under a for both sections, with Cs_B = 2 Cs_A.
