@@ -40,6 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Decisions follow the solver's rounding.** The same chain deck at tt gave code B's first decision one way with the default solver and the other way with KLU (8 in place of 24 after the first bit), and codes 13/18, 9/19 and 17/18 with steps of 20 ns, 250 ns and 100 ns with KLU. A decision that turns on the solver's rounding is taken on no input at all, so the comparator's latch, not the sections, set these codes.
 
 - **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18. After the buffers' current cut, the same target on 4610769 gave f0_a 199.4 to 206.1 kHz and f0_b 194.2 to 201.6 kHz, codes 7 to 16 and 9 to 18.
+- **Crossings after calibration.** The ac and offset benches at the six crossings (mk/crossings.py --bench ac --bench offset on 059494d) kept f0 within 192.4 to 202.4 kHz, but f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's search ended on code 0 at fast_hot_rc_high, where high capacitance and fast devices need less capacitance than the banks' floor gives. The high-range gain over two samples fell to 26.2 to 29.3 dB at fast_cold_rc_high and fast_hot_rc_high, where the offset bench still runs at the mid code without a search and the sections sit at their untrimmed centres. Not mended.
 
 ## Low-pass
 
@@ -97,8 +98,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Model 0.27 dB low at fast_cold.** The model gives 37.69 dB and the transistors 37.97 dB (model bench). The sum over the odd harmonics of the transistors' own small-signal responses (front end and both sections from the .ac run, up to 10 MHz) gives 37.74 dB, so about 0.23 dB comes from the transistors' large-signal behaviour at 1 mV and not from the band-pass shape. Section B's measured excess phase at 200 kHz (0.9 degrees beyond the ideal band-pass, 0.2 degrees for section A) accounts for about 0.04 dB and is not modelled. The row holds at every corner, so the rest is not chased further.
 - **Clipping swings not from a bench.** The model's clipping swings (1.0 V for section A and 1.2 V for section B, differential peak) come from two 30 us transistor transients at tt with 40 mV and 150 mV at the detector, run by hand outside the committed benches. No bench measures them, so the model's clipping, which the linearity record shows only beyond five times full scale, is an estimate.
 - **Planted capacitor fault.** The patch tests/faults/section_a_cap_width.patch puts w=9.4 for 94 on section A's output capacitors. signoff run --only faults gave q_a from 0.649 (slow_cold) to 0.684 against 0.9 at the five corners, and the unpatched ac bench gives 0.982 to 1.008.
-
-- **Crossings after calibration.** The ac and offset benches at the six crossings (mk/crossings.py --bench ac --bench offset on 059494d) kept f0 within 192.4 to 202.4 kHz, but f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's search ended on code 0 at fast_hot_rc_high, where high capacitance and fast devices need less capacitance than the banks' floor gives. The high-range gain over two samples fell to 26.2 to 29.3 dB at fast_cold_rc_high and fast_hot_rc_high, where the offset bench still runs at the mid code without a search, which leaves the sections 15% to 20% off 200 kHz. Not mended.
 
 ## Tuner
 
