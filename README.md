@@ -9,7 +9,7 @@ cuechop is a chopper readout channel for NMOS plasma-wave THz detectors, on SKY1
                   ^                                CL = 2C                      ^
  clk 200 kHz --> chopclk: ph1, ph1b, ph2, ph2b, non-overlapping, held while en is low
  bias: constant-gm core on res_high_po, start-up, power-down, vcm = 0.26 vdda, bias line vbp
- tuner: held levels vcm +/- dV, one comparator a section --> dout_a, dout_b
+ tuner: held levels vcm +/- dV, one buffer pair and one comparator a section --> dout_a, dout_b
  sequencer (rtl/sequencer.sv): enable, range_request, clk, dout_a, dout_b --> en, lpf_rst, range, ready,
                                calibration phases, trim_a[4:0], trim_b[4:0]
 ```
@@ -18,33 +18,36 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-The table predates the calibration. Its figures were made by `bash .ci/run` in a fresh clone of commit 9962f97 on 2026-12-23, before the capacitor banks and the tuner were added. The calibrated codes and centres per corner, from the ac bench of a sign-off run of 38b9da6, are in doc/datasheet.md (Calibration), and the centre still misses at slow_hot. The `signoff run` of 9962f97 covers the five corners and 30 fixed-seed mismatch samples for the offset rows (36 minutes on 8 cores). A clean CI of 4f44905, which adds only the records of gm_compression's attempts, gave the same figures in 30 minutes. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
+The table was made by `bash .ci/run` in a fresh clone of commit 4610769 with an empty HOME on 2026-12-24, which took 2215 s on 8 cores. Its `signoff run` covers the five corners, each bench with the codes of its own search, and 30 fixed-seed mismatch samples for the offset rows. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
 | Figure | Limit | Least | Greatest | Worst corner | View | Status |
 |---|---|---|---|---|---|---|
-| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 34.63 | 38.03 | slow_hot | B extracted | met |
-| High-range DC gain at typical (dB) | 30 to 40 | 37.26 | 37.26 | tt | B extracted | met |
-| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 16.92 | 19.22 | fast_hot | B extracted | met |
-| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 38.31 | 41.47 | fast_cold | B extracted | met |
-| Centre frequency of the AC amplifier (kHz) | 165 to 233 (own) | 172.5 | 213.1 | slow_hot | B extracted | met |
-| Q of section A, section B | at least 0.9 (own) | 0.982, 0.955 | 1.008, 1.001 | slow_cold, fast_hot | B extracted | met |
-| Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.4 | 32.3 | slow_hot | B extracted | met, stretch missed |
-| Input offset over 30 samples (uV) | within 250 | -42.3 | 43.0 | tt sample 22 | B extracted | met |
-| High-range gain over 30 samples (dB) | 30 to 40 (own) | 35.46 | 37.83 | tt sample 2 | B extracted | met |
-| Settling to 1% after enable (us) | at most 400 (stretch 200) | 186.3 | 326.6 | slow_hot | B extracted | met, stretch missed |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.91 | slow_cold | B extracted | missed, listed |
+| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 37.02 | 38.20 | fast_cold | B extracted | met |
+| High-range DC gain at typical (dB) | 30 to 40 | 37.62 | 37.62 | tt | B extracted | met |
+| Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 17.29 | 19.09 | fast_hot | B extracted | met |
+| Calibrated centre of the AC amplifier (kHz) | 190 to 210 (own) | 194.7 | 203.3 | fast_hot | B extracted | met |
+| Calibrated centres of section A, section B (kHz) | 190 to 210 (own) | 196.3, 193.6 | 209.0, 198.7 | slow_cold, fast_hot | B extracted | met |
+| Calibrated centre with a 45% and a 55% clock (kHz) | 190 to 210 at tt (own) | 199.0 | 199.0 | tt | B extracted | met |
+| Codes of sections A and B, every bench that searches | 1 to 30 (own) | 5, 5 | 18, 21 | slow_hot, fast_cold | B extracted | met |
+| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 39.39 | 39.73 | slow_cold | B extracted | met |
+| Q of section A, section B | at least 0.9 (own) | 0.985, 0.948 | 1.002, 1.013 | slow_cold, fast_hot | B extracted | met |
+| Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.6 | 32.9 | slow_hot | B extracted | met, stretch missed |
+| Input offset over 30 samples (uV) | within 250 | -51.3 | 43.7 | tt sample 1 | B extracted | met |
+| High-range gain over 30 samples (dB) | 30 to 40 (own) | 34.61 | 37.62 | tt sample 24 | B extracted | met |
+| Settling to 1% after enable (us) | at most 400 (stretch 200) | 271.5 | 361.5 | slow_cold | B extracted | met, stretch missed |
 | Active supply current (uA) | at most 400 at tt | 373.7 | 373.7 | tt | B extracted | met |
-| Power-down supply current (uA) | at most 2 | 0.0040 | 0.084 | fast_hot | B extracted | met |
+| Power-down supply current (uA) | at most 2 | 0.0057 | 1.50 | fast_hot | B extracted | met |
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | schematic | met |
-| Common-mode loop phase margin, worst node (deg) | at least 45 | 69.3 | 83.0 | slow_cold | schematic | met |
+| Common-mode loop phase margin, worst node (deg) | at least 45 | 68.0 | 87.6 | slow_cold | schematic | met |
 | Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | schematic | met |
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.88 | slow_cold | B extracted | missed, listed |
-| Section B alone, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.951 | 208.5, 1.002 | slow_cold, fast_hot | extracted | met |
-| Section B's layout | zero DRC errors, LVS match | 171,268 um2 | | | drawn | DRC, LVS and fault passed |
-| Model gain minus transistors' gain (dB) | within 0.5 | -0.27 | 0.09 | fast_cold | model, B extracted | met |
+| Section B alone at the mid code, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 178.2, 0.935 | 211.7, 0.985 | slow_cold, fast_hot | extracted | met |
+| Section B's layout | zero DRC errors, LVS match | 184,127 um2 | | | drawn | DRC, LVS and fault passed |
+| Model gain minus transistors' gain (dB) | within 0.5 | -0.23 | -0.06 | slow_cold | model, B extracted | met |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
-| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.29, 0.107; 0 | | slow, fast | routed | met |
+| Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.30, 0.120; 0 | | slow, fast | routed | met |
 
-The three planted faults (the bias start-up, a section A capacitor and the ready gate of the sequencer) and the layout fault were caught in the same run. doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum, and its plots in doc/plots/ come from this run (`make datasheet RUN=DIR` and `make plots RUN=DIR` read a tree that has run `signoff run`). The figures of section B alone come from `signoff run signoff/biquad.toml` in the same CI run (tt, slow_cold and fast_hot, extracted layout). `make crossings` runs the channel's shortest benches at six corners that cross the locked pairings of process, supply, temperature and passives; doc/crossings.md holds its figures, misses included.
+The five planted faults (the bias start-up, a section A capacitor, a wrong line in the tuner and two in the sequencer) and the layout fault were caught in the same run. The tuner draws 28.2 uA during calibration at tt (tuner bench, outside the sign-off run) and up to 43 uA at the fast corners (a DC deck of the tuner alone), which is listed in signoff/pending with the other open items. doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum and the calibration per corner, and doc/crossings.md the ac and offset benches at the six crossings of the specification's ranges.
 
 Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays with their banks and the calibration switches (184,127 um2, about 965 um by 191 um). `make layout-plot` makes the plot below from the drawn GDS.
 
