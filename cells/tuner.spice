@@ -538,8 +538,8 @@ xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * back the margin that the low idle current costs into 50 pF. Keep it near
 * 70 kOhm, because 120 kOhm with 1.5 pF left 17 degrees into 20 pF at
 * slow_hot with 9.4 uA of load.
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the held node's current
-xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sources it
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.3 uA idle at tt from the 3:8 replica, sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xoutn for the pfet's lower mobility, sources it
 xrz out ccz vss sky130_fd_pr__res_high_po_0p35 l=70 $ 70 kOhm
 xcc ccz x sky130_fd_pr__cap_mim_m3_1 w=36 l=26 $ 2 pF Miller capacitor
 
