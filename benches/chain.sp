@@ -92,7 +92,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save outp outn det enable en lpf_rst ready vvdda#branch vvddd#branch vcm cal_en cal_clr xdut.xch.sap xdut.xch.san xdut.xch.sbp xdut.xch.sbn trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4
-tran 100n 600u
+tran 100n 500u
 rusage all
 let vout = v(outp) - v(outn)
 let vin = v(det)

@@ -177,9 +177,11 @@ end
 print unit_tail_worst_v unit_cmfb_tail_worst_v wide_tail_worst_v wide_cmfb_tail_worst_v in_tail_worst_v in_cmfb_tail_worst_v
 
 save lop lon sop son dop don xdc_clp xdc_cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn) i(vhcp) i(vhcn)
-tran 20n 60u
-let tstart = 40u
-let tstop = 60u
+* Twenty microseconds of settling, then four periods. Forty microseconds of
+* settling gave the same figures to four digits at tt.
+tran 20n 40u
+let tstart = 20u
+let tstop = 40u
 let span = tstop - tstart
 let sine = sin(2 * pi * 200e3 * time)
 let cosine = cos(2 * pi * 200e3 * time)
