@@ -39,6 +39,10 @@ ELECTRICAL = [
     ("bias_startup", "Bias start-up", "us", 2, "schematic"),
     ("model_agreement", "Model gain minus transistors' gain", "dB", 2, "model and B extracted"),
 ]
+# FIGURE, LABEL, DIGITS; the mid code 16 applies before the search
+CALIBRATION = [("code_a", "code_a", 0), ("code_b", "code_b", 0),
+               ("f0_a_mid_khz", "f0_a before (kHz)", 1), ("f0_b_mid_khz", "f0_b before (kHz)", 1),
+               ("f0_a_khz", "f0_a (kHz)", 1), ("f0_b_khz", "f0_b (kHz)", 1), ("f0_khz", "f0 (kHz)", 1)]
 WAKE = [("settle_us", "Output within 1% after enable"), ("ready_us", "ready after enable"),
         ("ready_margin_us", "ready after the output settled")]
 
@@ -110,6 +114,25 @@ def wake(spec):
     return lines
 
 
+def calibration(spec):
+    """Codes and centres of the ac bench at each corner, and the chain's codes."""
+    lines = ["| Corner | " + " | ".join(label for _, label, _ in CALIBRATION) + " | Chain codes |",
+             "|---|" + "---|" * (len(CALIBRATION) + 1)]
+    for corner in CORNERS:
+        found = printed(os.path.join(spec, "ac", corner, "run.log"))
+        chain = printed(os.path.join(spec, "chain", corner, "post.log"))
+        cells = []
+        for figure, _, digits in CALIBRATION:
+            if figure not in found:
+                raise ValueError(f"ac bench: {figure} missing at {corner}")
+            cells.append(number(found[figure], digits))
+        if "code_a" not in chain or "code_b" not in chain:
+            raise ValueError(f"chain bench: codes missing at {corner}")
+        cells.append(f"{chain['code_a']:.0f}, {chain['code_b']:.0f}")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def section_b(root):
     with open(os.path.join(root, "build", "signoff", "biquad", "report.json")) as handle:
         figures = json.load(handle)["figures"]
@@ -126,6 +149,8 @@ def main(argv):
     block += electrical(rows) + [""]
     block += [f"Wake-up times from the chain bench of the same run (B extracted):", ""]
     block += wake(spec) + [""]
+    block += [f"Codes and centres before and after the search, ac bench of the same run (B extracted):", ""]
+    block += calibration(spec) + [""]
     block += [f"Section B's drawn area is {section_b(root):,.0f} um2 (signoff/biquad.toml, same run).", ""]
     block += ["<!-- end of generated tables -->"]
     with open(DATASHEET) as handle:

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "mk"))
 
-from datasheet import printed, summary, values  # noqa: E402
+from datasheet import CORNERS, calibration, printed, summary, values  # noqa: E402
 from plots import table  # noqa: E402
 
 
@@ -43,6 +43,43 @@ def test_printed_reads_name_value_lines(tmp_path):
     path = tmp_path / "post.log"
     path.write_text("settle_us = 243.9\nnoise line\nready_us = -1e-3\n")
     assert printed(path) == {"settle_us": 243.9, "ready_us": -0.001}
+
+
+def write_corner(spec, corner, code_a, f0_a, chain_b):
+    ac = spec / "ac" / corner
+    ac.mkdir(parents=True)
+    ac.joinpath("run.log").write_text(
+        f"code_a = {code_a}\ncode_b = 13\nf0_a_mid_khz = 190.5\nf0_b_mid_khz = 188.0\n"
+        f"f0_a_khz = {f0_a}\nf0_b_khz = 198.0\nf0_khz = 199.0\n")
+    chain = spec / "chain" / corner
+    chain.mkdir(parents=True)
+    chain.joinpath("post.log").write_text(f"code_a = {code_a}\ncode_b = {chain_b}\n")
+
+
+def test_calibration_table_keeps_each_corner_its_own_figures(tmp_path):
+    for index, corner in enumerate(CORNERS):
+        write_corner(tmp_path, corner, 5 + index, 201.0 + index, 20 - index)
+    lines = calibration(str(tmp_path))
+    assert len(lines) == 2 + len(CORNERS)
+    assert lines[2] == "| tt | 5 | 13 | 190.5 | 188.0 | 201.0 | 198.0 | 199.0 | 5, 20 |"
+    assert lines[-1] == "| fast_hot | 9 | 13 | 190.5 | 188.0 | 205.0 | 198.0 | 199.0 | 9, 16 |"
+
+
+def test_calibration_table_fails_on_a_missing_figure(tmp_path):
+    for corner in CORNERS:
+        write_corner(tmp_path, corner, 11, 203.0, 13)
+    log = tmp_path / "ac" / "slow_cold" / "run.log"
+    log.write_text(log.read_text().replace("f0_a_mid_khz", "f0_a_mid"))
+    with pytest.raises(ValueError):
+        calibration(str(tmp_path))
+
+
+def test_calibration_table_fails_without_the_chain(tmp_path):
+    for corner in CORNERS:
+        write_corner(tmp_path, corner, 11, 203.0, 13)
+    (tmp_path / "chain" / "fast_cold" / "post.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        calibration(str(tmp_path))
 
 
 def test_plot_table_reads_columns_and_refuses_short_rows(tmp_path):
