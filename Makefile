@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records calsamples
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records calsamples area
 
 all: build/sequencer.vvp extract
 
@@ -68,6 +68,10 @@ RUN ?= .
 
 plots: layout-plot
 	$(PYTHON) mk/plots.py $(RUN)
+
+# DEVICE AREA OF THE CALIBRATION'S PARTS
+area:
+	$(PYTHON) mk/area.py
 
 datasheet:
 	$(PYTHON) mk/datasheet.py $(RUN)
