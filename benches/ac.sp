@@ -40,8 +40,36 @@ xlpf demp demn outp outn 0 vcm vbp vddd vdda 0 lowpass
 
 .control
 save dout_a dout_b vddd
-.include $ROOT/benches/calibration.ctl
 save sap san sbp sbn muxp muxn modp modn
+
+* CENTRES AT THE MID CODE
+* The deck starts at code 16 with the tuner in power-down, as the channel
+* does before its search.
+ac dec 100 10k 10meg
+let amp_mid = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
+let gain_a_mid = db((v(sap) - v(san)) / (v(modp) - v(modn)))
+let gain_b_mid = db((v(sbp) - v(sbn)) / (v(sap) - v(san)))
+meas ac peak_mid_db max amp_mid
+meas ac peak_a_mid_db max gain_a_mid
+meas ac peak_b_mid_db max gain_b_mid
+let edge_mid = peak_mid_db - 3.0103
+let edge_a_mid = peak_a_mid_db - 3.0103
+let edge_b_mid = peak_b_mid_db - 3.0103
+meas ac low_mid when amp_mid=edge_mid rise=1
+meas ac high_mid when amp_mid=edge_mid fall=1
+meas ac low_a_mid when gain_a_mid=edge_a_mid rise=1
+meas ac high_a_mid when gain_a_mid=edge_a_mid fall=1
+meas ac low_b_mid when gain_b_mid=edge_b_mid rise=1
+meas ac high_b_mid when gain_b_mid=edge_b_mid fall=1
+let f0_mid_khz = sqrt(low_mid * high_mid) / 1e3
+let f0_a_mid_khz = sqrt(low_a_mid * high_a_mid) / 1e3
+let f0_b_mid_khz = sqrt(low_b_mid * high_b_mid) / 1e3
+let q_a_mid = sqrt(low_a_mid * high_a_mid) / (high_a_mid - low_a_mid)
+print f0_mid_khz f0_a_mid_khz f0_b_mid_khz q_a_mid
+
+* The search keeps its codes in the constant plot, which must be current.
+setplot const
+.include $ROOT/benches/calibration.ctl
 ac dec 100 10k 10meg
 let amp = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
 let gain_a = db((v(sap) - v(san)) / (v(modp) - v(modn)))

@@ -6,11 +6,13 @@ cuechop tuner: threshold of both section comparators, held-level buffers and cur
 * ka and kb set each section's CL swing against its ideal threshold, the
 * section's a times the nominal dV (vdd / 34.5). offset is a common term added
 * to both integrations. gload scales the sections' gm3 currents into the held
-* nodes (1 is each section's own gm3, 0 none, negative reversed). Section
-* B's a is 7% above pi (1 - 0.009), since its CL swing runs that much above
-* the one its own f0 gives in the channel.
+* nodes (1 is each section's own gm3, 0 none, negative reversed). Each a
+* follows its section's Cr:Cs. Section A's is 2 pi (1 - 0.009) scaled from
+* 56:9 to 55:9, and section B's is 7% above pi (1 - 0.009) scaled from
+* 60:18 to 62:18, since each section's f0 in the channel sits that far from
+* the one its CL swing gives.
 .param ka=0 kb=0 offset=0 gload=1 tick_at=26u
-.param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)} ab={3.141592654*(1-0.009)*1.07}
+.param dvnom={vdd/34.5} aa={6.283185307*(1-0.009)*55/56} ab={3.141592654*(1-0.009)*1.07*62/60}
 .param xa={aa*dvnom*(1+ka)} xb={ab*dvnom*(1+kb)} vcl={0.26*vdd}
 .param gm3a={15u*gload} gm3b={30u*gload}
 

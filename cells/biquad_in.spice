@@ -15,34 +15,36 @@ xgm3 clp cln outn outp vcm vbp en vdda vss gm
 * pfet_01v8_lvt in inversion, gate on the node, so that C holds over process.
 * Each node has a fixed part on vdda and five binary banks whose channel
 * terminal t0..t4 turns them on (vdda, inverted) or off (vss, depletion only,
-* about 18% left). The code then spans 0.78 to 1.30 of the capacitance that
-* gives 200 kHz at tt in steps of 1.7% of it, and both nodes scale alike.
-xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=27.5 l=20 ad=7.975 as=7.975 pd=55.58 ps=55.58 $ small, section B's ten gm1 gates and the tuner's Cr already sit on this node
-xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=27.5 l=20 ad=7.975 as=7.975 pd=55.58 ps=55.58 $ matches xcp
-xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=97.6 l=20 ad=28.304 as=28.304 pd=195.78 ps=195.78 $ C = CL at every code with the gates on each node
-xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=97.6 l=20 ad=28.304 as=28.304 pd=195.78 ps=195.78 $ matches xclp
+* about 18% left). The code then spans 0.71 to 1.34 of the capacitance that
+* gives 200 kHz at tt in steps of 2.0% of it, and both nodes scale alike.
+* The span takes the crossings' 148 to 239 kHz at code 16 with two steps to
+* spare at each end.
+xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ small, section B's ten gm1 gates and the tuner's Cr already sit on this node
+xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ matches xcp
+xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=82.7 l=20 ad=23.983 as=23.983 pd=165.98 ps=165.98 $ C = CL at every code with the gates on each node
+xcln vdda cln vdda vdda sky130_fd_pr__pfet_01v8_lvt w=82.7 l=20 ad=23.983 as=23.983 pd=165.98 ps=165.98 $ matches xclp
 
 * BANKS
-xbp0 t0 outp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ 0.41 pF a step when on
-xbn0 t0 outn t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xblp0 t0 clp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xbln0 t0 cln t0 vdda sky130_fd_pr__pfet_01v8_lvt w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xbp1 t1 outp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xbn1 t1 outn t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xblp1 t1 clp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xbln1 t1 cln t1 vdda sky130_fd_pr__pfet_01v8_lvt w=6.6 l=20 ad=1.914 as=1.914 pd=13.78 ps=13.78
-xbp2 t2 outp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
-xbn2 t2 outn t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
-xblp2 t2 clp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
-xbln2 t2 cln t2 vdda sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 ad=3.828 as=3.828 pd=26.98 ps=26.98
-xbp3 t3 outp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
-xbn3 t3 outn t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
-xblp3 t3 clp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
-xbln3 t3 cln t3 vdda sky130_fd_pr__pfet_01v8_lvt w=26.4 l=20 ad=7.656 as=7.656 pd=53.38 ps=53.38
-xbp4 t4 outp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
-xbn4 t4 outn t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
-xblp4 t4 clp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
-xbln4 t4 cln t4 vdda sky130_fd_pr__pfet_01v8_lvt w=52.8 l=20 ad=15.312 as=15.312 pd=106.18 ps=106.18
+xbp0 t0 outp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.50 pF a step when on
+xbn0 t0 outn t0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xblp0 t0 clp t0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbln0 t0 cln t0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbp1 t1 outp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbn1 t1 outn t1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xblp1 t1 clp t1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbln1 t1 cln t1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbp2 t2 outp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbn2 t2 outn t2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xblp2 t2 clp t2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbln2 t2 cln t2 vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbp3 t3 outp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbn3 t3 outn t3 vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xblp3 t3 clp t3 vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbln3 t3 cln t3 vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xbp4 t4 outp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xbn4 t4 outn t4 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xblp4 t4 clp t4 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xbln4 t4 cln t4 vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * CALIBRATION SWITCHES
 * The output pair is held at the tuner's levels and the CL pair is shorted

@@ -210,11 +210,13 @@ xcsan7 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsan8 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsan9 nna clna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* SECTION A CR, 56 UNITS A SIDE
+* SECTION A CR, 55 UNITS A SIDE
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. The buffer's own sag
 * settles within a few percent of the period and enters almost whole.
+* 55:9 rather than 56:9, because section A's f0 in the channel runs about
+* 1.6% above the one its CL swing gives over the corners.
 xcraon1 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcraon2 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon3 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -242,7 +244,6 @@ xcraon24 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon25 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon26 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraon27 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcraon28 npa outna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop1 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcraop2 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop3 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -270,7 +271,6 @@ xcraop24 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop25 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop26 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcraop27 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcraop28 nna outpa sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn1 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrahn2 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrahn3 npa hna sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -370,13 +370,13 @@ xcsbn16 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn17 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcsbn18 nnb clnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* SECTION B CR, 60 UNITS A SIDE
+* SECTION B CR, 62 UNITS A SIDE
 * Half of Cr on each side of the section's hold switch, so that the
 * switch's drop, which ramps with the load current, enters the threshold
 * at its mean over the integration, as it enters gm4. Section B's CL swing
-* runs about 8% above the one its own f0 gives at tt, because gm3 is not
-* quite 2 gm4 and its nodes carry unequal gate loads, so Cr:Cs is 60:18
-* rather than section A's ratio over two.
+* runs about 11% above the one its own f0 gives, because gm3 is not quite
+* 2 gm4 and its nodes carry unequal gate loads, so Cr:Cs is 62:18 rather
+* than section A's ratio over two.
 xcrbon1 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbon2 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon3 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -407,6 +407,7 @@ xcrbon27 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon28 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon29 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbon30 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbon31 npb outnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop1 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbop2 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop3 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -437,6 +438,7 @@ xcrbop27 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop28 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop29 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbop30 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbop31 nnb outpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn1 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhn2 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn3 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -467,6 +469,7 @@ xcrbhn27 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn28 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn29 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhn30 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhn31 npb hnb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp1 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ unit
 xcrbhp2 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp3 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -497,6 +500,7 @@ xcrbhp27 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp28 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp29 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xcrbhp30 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xcrbhp31 nnb hpb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * SECTION B COMPARATOR
 xcmpb npb nnb vb l5 s1 s2 s3 track lclk dout_b nbias en enb vdda vddd vss tuner_cmp
