@@ -41,6 +41,23 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18. After the buffers' current cut, the same target on 4610769 gave f0_a 199.4 to 206.1 kHz and f0_b 194.2 to 201.6 kHz, codes 7 to 16 and 9 to 18.
 - **Crossings after calibration.** The ac and offset benches at the six crossings (mk/crossings.py --bench ac --bench offset on 059494d) kept f0 within 192.4 to 202.4 kHz, but f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's search ended on code 0 at fast_hot_rc_high, where high capacitance and fast devices need less capacitance than the banks' floor gives. The high-range gain over two samples fell to 26.2 to 29.3 dB at fast_cold_rc_high and fast_hot_rc_high, where the offset bench still runs at the mid code without a search and the sections sit at their untrimmed centres. Not mended.
+- **Centres apart, and section A's banks short at the high-capacitance end.** On bc4f4fe the ac bench put section A's calibrated centre above section B's at every locked corner (203.0 and 195.7 kHz at tt, 209.0 and 198.7 kHz at slow_cold, 196.3 and 193.6 kHz at fast_hot), and at the crossings (059494d) f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's code reached 0 at fast_hot_rc_high. The search reads gm4 against CL alone, and each section's f0 in the channel also depends on a part that the search does not see. In section B, gm3 over gm4 is a ratio of unit cells to gm_wide cells (about 1.85 rather than 2 at tt, and moving over the corners), so section B lands low by 1% to 5%, most at the fast, hot corners. Section A's output node carries section B's ten gm1 input pairs, whose gate capacitance near weak inversion does not follow the MOS capacitors over the corners. Its q_a of 0.985 at slow_cold against 1.000 at tt puts f0_a about 1.5% higher there from that alone. The part common to every corner, about 1.5% in section A and 2.5% in section B, was not traced further. Each section's ratio now takes its own mean offset over the five corners and the six crossings: section A's Cr:Cs is 55:9 in place of 56:9 (1.8% lower) and section B's 62:18 in place of 60:18 (3.3% higher). With the old banks, the ac bench with the mid-code figures at the two outer crossings gave f0_a at code 16 of 148.3 kHz (fast_hot_rc_high) and 238.8 kHz (slow_cold_rc_low). Since f0 goes as 1/C when both nodes scale, 200 kHz needs codes -0.1 and 28.1 of the old banks there, more than 1 to 30 leaves once the search's own spread is added. Section A's banks are now 21% larger (4 um to 64 um) and its fixed parts 14.9 um narrower on both nodes, so that codes 0 to 31 span 0.71 to 1.34 of the capacitance that gives 200 kHz at tt in steps of 2.0%, and both nodes still scale alike. The ac bench on eba8528 (signoff sim at each corner, one run each) gives the figures below (section B extracted, no mismatch samples; the 45% and 55% clocks gave the same codes except section B's at slow_hot with 55%, code 5 and 199.6 kHz).
+
+  | Corner | code_a | code_b | f0 (kHz) | f0_a (kHz) | f0_b (kHz) | q_a | q_b | f0 at code 16 (kHz) | f0_a at code 16 (kHz) | f0_b at code 16 (kHz) |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | tt | 13 | 11 | 201.1 | 200.7 | 202.2 | 1.003 | 0.988 | 187.3 | 188.8 | 186.4 |
+  | slow_hot | 8 | 4 | 202.7 | 202.8 | 203.3 | 1.003 | 1.012 | 168.4 | 171.4 | 166.0 |
+  | slow_cold | 10 | 6 | 203.1 | 205.0 | 202.0 | 0.987 | 1.015 | 175.8 | 181.0 | 171.4 |
+  | fast_cold | 19 | 19 | 200.6 | 199.2 | 202.7 | 1.004 | 0.968 | 211.4 | 211.2 | 212.3 |
+  | fast_hot | 18 | 18 | 196.4 | 194.1 | 199.5 | 0.998 | 0.951 | 203.4 | 201.9 | 205.8 |
+  | slow_cold_rc_typ | 17 | 13 | 203.1 | 201.8 | 204.9 | 0.995 | 1.008 | 200.3 | 205.8 | 195.6 |
+  | fast_hot_low_vdd | 9 | 8 | 194.0 | 193.1 | 195.8 | 1.007 | 0.953 | 168.7 | 166.7 | 171.5 |
+  | fast_cold_rc_high | 5 | 3 | 200.7 | 202.2 | 199.9 | 0.996 | 0.976 | 158.0 | 157.5 | 159.1 |
+  | fast_hot_rc_high | 4 | 2 | 197.2 | 197.6 | 197.7 | 1.001 | 0.962 | 151.8 | 150.2 | 154.0 |
+  | slow_cold_rc_low | 26 | 26 | 201.9 | 202.1 | 202.1 | 0.998 | 0.986 | 236.7 | 241.3 | 232.9 |
+  | slow_hot_rc_low | 23 | 25 | 199.8 | 200.2 | 199.8 | 0.999 | 0.957 | 227.0 | 227.2 | 227.4 |
+
+- **Search lost its codes after a first analysis.** With the centres at the mid code taken by an .ac ahead of the search, the ac deck stopped at every corner with "Wrong format in line 'alterparam trim_a='". The search's vectors were made in the plot of that .ac, where the transients' plots can't see them. The deck now returns to the constant plot before the search.
 
 ## Low-pass
 
