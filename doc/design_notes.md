@@ -57,7 +57,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | slow_cold_rc_low | 26 | 26 | 201.9 | 202.1 | 202.1 | 0.998 | 0.986 | 236.7 | 241.3 | 232.9 |
   | slow_hot_rc_low | 23 | 25 | 199.8 | 200.2 | 199.8 | 0.999 | 0.957 | 227.0 | 227.2 | 227.4 |
 
-  At slow_cold, where q_a is lowest, scratch copies of the ac deck without the search gave q_a of 0.963 at code 0, 0.984 at code 16 and 0.998 at code 31, since section B's gates are the largest share of the output node at code 0.
+  At slow_cold, where q_a is lowest, scratch copies of the ac deck without the search gave q_a of 0.963 at code 0, 0.984 at code 16 and 0.998 at code 31, since section B's gates are the largest share of the output node at code 0. The tuner bench at tt on fe0ecb8, with each section's a scaled to its new ratio, gives threshold errors of -0.28% in section A and +0.30% in section B, as with the old ratios.
 - **Search lost its codes after a first analysis.** With the centres at the mid code taken by an .ac ahead of the search, the ac deck stopped at every corner with "Wrong format in line 'alterparam trim_a='". The search's vectors were made in the plot of that .ac, where the transients' plots can't see them. The deck now returns to the constant plot before the search.
 
 ## Low-pass
