@@ -53,13 +53,37 @@ xdlysn dlyb dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 xnorclk lclk dlyb strobeb vddd vss tuner_nor2
 
 * BIAS
-* A resistor into a diode, switched at the top. Every mirror gate is pulled
-* to its off rail in power-down.
-xrefsw rtop enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xrref rtop nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=300 $ 2.2 MOhm, 0.5 uA at tt
+* A Vgs over a resistor. The loop holds node a at the Vgs of xref1, so the
+* current is Vgs / R and does not take vdda - Vgs. xref1's long channel
+* lowers its Vgs at ff roughly as far as res_high_po falls there, which keeps
+* the current within +16% and -12% of tt over the locked corners, where the
+* resistor from vdda gave +41% at fast_hot.
+xcorep pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ core diode, 0.5 uA
+xcoreb b pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA into xref1
+xref1 b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, its Vgs falls at the fast corners as the resistor does
+xref2 pc b a vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, low Vt for headroom at 1.62 V
+xrref1 a r1 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 1.8 MOhm in six, 0.47 uA at tt
+xrref2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrref3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrref4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrref5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=300
+xrref6 r5 vss vss sky130_fd_pr__res_high_po_0p35 l=300
+
+* START-UP
+* The core also rests with no current. xsu1 conducts while pc sits near vdda
+* and a near vss, and is below threshold once the core runs. Any current it
+* keeps there only passes beside xref2 into the resistor, so the solution
+* does not move.
+xsu1 pc pc su vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, long
+xsu2 su en a vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open in power-down, where pc is at vdda
+
+* MIRRORS
+xcoren nbias pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA into the nfet diode
 xndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode, 0.5 uA
 xnpmir pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the pfet diode
 xpdio pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet reference diode, 0.5 uA
+xpdpc pc en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
+xpdb b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
 xpdnb nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
 xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in power-down
 
@@ -180,12 +204,12 @@ xbufnb bufinn hnb pbias nbias vbn vbp en enb vdda vss tuner_buf
 * CLASS-AB BIAS
 * One pair of chains sets the idle current of all four output stages. Their
 * gates load vbn and vbp only, as the tails already load pbias and nbias.
-xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xfn
-xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xoutn at 3:8, 3.3 uA idle at tt
-xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfp
-xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of xoutp at 3:8
+xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
+xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfn, long like it
+xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica of xoutn at 3:16, 2.5 uA idle at tt
+xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
+xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xfp
+xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xoutp at 3:16
 xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 
@@ -527,18 +551,20 @@ xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=1
 * The floating pair carries 0.5 uA from y to x. Its gates sit one output
 * device and one floating device from each rail, so the output devices idle
 * at their scaled chain current whatever the supply. Low-Vt devices leave
-* the pfet chain room at 1.62 V.
+* the pfet chain room at 1.62 V. The floating devices and their replicas are
+* long, because at l = 1 the drain of xfn sat about 1 V above its replica's
+* and the idle current rose 1.8 times at fast_hot.
 xabsrc y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
 xabsnk x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
-xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA, same density as xcn2
-xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, same density as xcp2
+xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA, same density as xcn2
+xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 uA, same density as xcp2
 
 * OUTPUT
 * The resistor moves the Miller zero into the left half-plane, which buys
 * back the margin that the low idle current costs into 50 pF. Keep it near
 * 70 kOhm, because 120 kOhm with 1.5 pF left 17 degrees into 20 pF at
 * slow_hot with 9.4 uA of load.
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3.3 uA idle at tt from the 3:8 replica, sinks the held node's current
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA idle at tt from the 3:16 replica, sinks the held node's current
 xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xoutn for the pfet's lower mobility, sources it
 xrz out ccz vss sky130_fd_pr__res_high_po_0p35 l=70 $ 70 kOhm
 xcc ccz x sky130_fd_pr__cap_mim_m3_1 w=36 l=26 $ 2 pF Miller capacitor
