@@ -196,20 +196,20 @@ xpolnb bufinn polb t19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * One pair for each section, both from the same polarity switches. On a
 * shared pair, section B's gm1 returned the held difference onto section
 * A's held node and both sections' gm3 currents sagged the same outputs.
-xbufpa bufinp hpa pbias nbias vbn vbp en enb vdda vss tuner_buf
-xbufna bufinn hna pbias nbias vbn vbp en enb vdda vss tuner_buf
-xbufpb bufinp hpb pbias nbias vbn vbp en enb vdda vss tuner_buf
-xbufnb bufinn hnb pbias nbias vbn vbp en enb vdda vss tuner_buf
+xbufpa bufinp hpa pbias nbias pc vbn vbp en enb vdda vss tuner_buf
+xbufna bufinn hna pbias nbias pc vbn vbp en enb vdda vss tuner_buf
+xbufpb bufinp hpb pbias nbias pc vbn vbp en enb vdda vss tuner_buf
+xbufnb bufinn hnb pbias nbias pc vbn vbp en enb vdda vss tuner_buf
 
 * CLASS-AB BIAS
 * One pair of chains sets the idle current of all four output stages. Their
 * gates load vbn and vbp only, as the tails already load pbias and nbias.
-xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
-xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfn, long like it
-xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ replica of xoutn at 3:16, 2.5 uA idle at tt
-xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
-xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xfp
-xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica of xoutp at 3:16
+xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xfn, long like it
+xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ replica of xoutn at 9:40, 2.4 uA idle at tt
+xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xfp
+xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ replica of xoutp at 9:40
 xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 
@@ -534,7 +534,7 @@ cwire_track track vss 10f
 cwire_lclk lclk vss 10f
 .ends tuner
 
-.subckt tuner_buf inp out pbias nbias vbn vbp en enb vdda vss
+.subckt tuner_buf inp out pbias nbias pc vbn vbp en enb vdda vss
 
 * INPUT STAGE
 * Mirrors are repeated copies of the 2/4 bias diodes, whose ratio does not
@@ -554,7 +554,12 @@ xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=1
 * the pfet chain room at 1.62 V. The floating devices and their replicas are
 * long, because at l = 1 the drain of xfn sat about 1 V above its replica's
 * and the idle current rose 1.8 times at fast_hot.
-xabsrc y pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into y
+*
+* y idles only a few hundred mV below vdda at ff. The source into y is a
+* low-Vt copy of the core's diode, which stays saturated there. A regular
+* device from pbias went into triode while the buffer sank the load, and its
+* current then moved with y and cut the first stage's gain to about 10.
+xabsrc y pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA into y, low Vt from the core's diode
 xabsnk x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
 xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA, same density as xcn2
 xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 uA, same density as xcp2
@@ -564,8 +569,8 @@ xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * back the margin that the low idle current costs into 50 pF. Keep it near
 * 70 kOhm, because 120 kOhm with 1.5 pF left 17 degrees into 20 pF at
 * slow_hot with 9.4 uA of load.
-xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA idle at tt from the 3:16 replica, sinks the held node's current
-xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xoutn for the pfet's lower mobility, sources it
+xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.4 uA idle at tt, sinks the held node's current
+xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so that its Vsg keeps y clear of vdda, sources the held node's current
 xrz out ccz vss sky130_fd_pr__res_high_po_0p35 l=70 $ 70 kOhm
 xcc ccz x sky130_fd_pr__cap_mim_m3_1 w=36 l=26 $ 2 pF Miller capacitor
 
