@@ -78,6 +78,7 @@ xsu1 pc pc su vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42
 xsu2 su en a vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ open in power-down, where pc is at vdda
 
 * MIRRORS
+* Every mirror gate is pulled to its off rail in power-down.
 xcoren nbias pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA into the nfet diode
 xndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode, 0.5 uA
 xnpmir pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the pfet diode
@@ -568,7 +569,8 @@ xfp x vbp y vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 * The resistor moves the Miller zero into the left half-plane, which buys
 * back the margin that the low idle current costs into 50 pF. Keep it near
 * 70 kOhm, because 120 kOhm with 1.5 pF left 17 degrees into 20 pF at
-* slow_hot with 9.4 uA of load.
+* slow_hot with 9.4 uA of load, and 76 kOhm with 2 pF left 37 degrees into
+* 50 pF at fast_cold with 9.4 uA.
 xoutn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.4 uA idle at tt, sinks the held node's current
 xoutp out y vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow, so that its Vsg keeps y clear of vdda, sources the held node's current
 xrz out ccz vss sky130_fd_pr__res_high_po_0p35 l=70 $ 70 kOhm

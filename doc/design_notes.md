@@ -142,3 +142,30 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | slow_cold | 7 | 7 | 203.3 | 209.0 | 198.7 | 0.985 | 1.013 |
   | fast_cold | 18 | 21 | 199.3 | 202.2 | 196.9 | 1.002 | 0.965 |
   | fast_hot | 17 | 20 | 194.7 | 196.3 | 193.6 | 0.997 | 0.948 |
+- **Calibration current over 30 uA at the fast corners.** The reference was a resistor from vdda into a diode, so its current (vdda - Vgs) / R rose by 41% at fast_hot, where vdda is high and both Vgs and the resistor are low. The buffers' idle current rose 1.8 times there, because the floating devices were l = 1 and the drain of xfn sits about 1 V above that of its replica, so DIBL moved the class-AB loop with vdda. A DC scratch deck of the tuner alone with cal_en high gave 38.5 uA at fast_cold and 43.0 uA at fast_hot. The reference now holds the Vgs of a long nfet (0.42/8) across 1.8 MOhm of res_high_po in a loop with a low-Vt follower, with a start-up branch that sits below threshold once the core runs. Its current spans -12% (slow_hot) to +16% (fast_cold) of tt. The floating devices and their replicas are l = 4. The same scratch deck on cc1d4b6 gives the figures below (schematic), with 0.24 nA at tt and 11 nA at fast_hot in power-down. The tuner bench, which adds the switching and the load current that the buffers source, gives 24.6 uA at tt, 29.1 uA at fast_cold and 28.7 uA at fast_hot on the same commit.
+
+  | Corner | tt | slow_hot | slow_cold | fast_cold | fast_hot |
+  |---|---|---|---|---|---|
+  | Tuner current, cal_en high (uA) | 23.4 | 20.5 | 20.3 | 27.2 | 26.7 |
+  | Buffer idle current (uA) | 2.45 | 2.18 | 1.99 | 2.82 | 3.00 |
+
+- **Held levels lost at fast_hot while a buffer sank.** With the new reference and the class-AB chains at half current (2c1ede5), the ac bench at fast_hot found codes 19 and 23 and f0_b of 185.3 kHz. In a scratch deck of one buffer sinking a 9.4 uA ramp into 50 pF, the output moved by 12 mV at fast_hot against 5 mV at tt, and its DC output impedance while sinking 9.4 uA was 960 Ohm. The low-Vt output pfet needs so little Vsg at ff that y sat 0.17 V below vdda at idle and 0.12 V below it while sinking. The regular source into y, a copy of the pbias device, then left saturation, its current followed y, and the conductance this put on x cut the first stage's gain to about 6. The source is now a low-Vt copy of the core's diode, the output pfet is 4/0.5 in place of 16/0.5, which keeps y 0.26 V below vdda at idle and 0.21 V while sinking, and the chains are back at 0.5 uA. The DC output impedance while sinking is then 226 Ohm. On cc1d4b6 the ac bench gives codes 16 and 19 at fast_hot (f0_a 199.5 kHz, f0_b 196.6 kHz).
+- **T network in place of the Miller capacitor.** To add loop gain below the integration's frequencies, two 4 pF capacitors in series with 250 kOhm from their middle to vss replaced the 2 pF. In the scratch deck of one buffer with the new reference and the long floating devices, at tt into 50 pF, the loop gain rose from 37 dB to 51 dB at 10 kHz but only from 22.7 dB to 24.6 dB at 50 kHz, the margin fell from 46 to 43 degrees, and the sag over the 9.4 uA ramp grew from 2.6 mV and 4.6 mV to 3.5 mV and 6.9 mV. Most of the sag comes in the first microsecond of the ramp and settles with the loop's own ringing, which the lower margin slows. Not kept.
+- **Held level still soft (R19).** The calibration current leaves the buffers about 2.5 uA of idle at tt, against 3.3 uA before, so their output impedance is 969 Ohm against 793 Ohm, and the held difference sags by 10.0% over an integration against 9.1% (tuner bench at tt). About 4.5 points of that sag are the drop across the bench's 10/0.15 hold switch (1.1 mV a side at 9.4 uA), which the buffer cannot remove. The tuner bench on cc1d4b6 gives the figures below (schematic, threshold errors at worst over the five cases). The pol flip at slow_hot settles 50 ns before the second integration starts.
+
+  | Corner | cal_ua (uA) | buffer_rout_ohm | drift_pct | threshold_err_a_pct | threshold_err_b_pct | pol_settle_us |
+  |---|---|---|---|---|---|---|
+  | tt | 24.6 | 969 | -10.0 | +0.24 | +0.53 | 2.35 |
+  | slow_hot | 21.6 | 1500 | -15.7 | +0.84 | +1.20 | 2.45 |
+  | fast_cold | 29.1 | 613 | -6.3 | -0.20 | +0.27 | 1.84 |
+  | fast_hot | 28.7 | 950 | -11.3 | -0.64 | +0.46 | 2.35 |
+
+  In the scratch deck of one buffer the margin is at least 53.6 degrees into 35 pF and 65.9 degrees into 20 pF at all five corners with 0, +-6 uA and +-9.4 uA of load, but 46.7 degrees at fast_hot and 48.8 degrees at fast_cold into 50 pF with no load. A Rz of 76 kOhm raises those two by about 1.3 degrees but leaves 37 degrees with 9.4 uA of load at fast_cold. The ac bench on cc1d4b6 gives the figures below, with the same codes at 45%, 50% and 55% duty except at tt, where section B takes code 14 at 55% (f0_b 192.6 kHz). Not mended.
+
+  | Corner | code_a | code_b | f0 (kHz) | f0_a (kHz) | f0_b (kHz) | q_a | q_b |
+  |---|---|---|---|---|---|---|---|
+  | tt | 11 | 13 | 199.0 | 203.0 | 195.7 | 1.000 | 0.985 |
+  | slow_hot | 5 | 7 | 198.4 | 205.2 | 192.7 | 0.998 | 1.006 |
+  | slow_cold | 8 | 7 | 201.5 | 205.2 | 198.7 | 0.986 | 1.013 |
+  | fast_cold | 18 | 22 | 197.9 | 202.2 | 194.0 | 1.001 | 0.965 |
+  | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
