@@ -63,7 +63,7 @@ xcln4 t4 cln t4 vdda sky130_fd_pr__pfet_01v8_lvt w=105.6 l=20 ad=30.624 as=30.62
 * CALIBRATION SWITCHES
 * The holds set the output nodes to the tuner's levels while cal is high,
 * and clr shorts the CL pair between integrations.
-xholdp outp cal hp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 20 Ohm, so the node droops by under 0.5% of dV as gm3 ramps
+xholdp outp cal hp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 61 Ohm at vcm at tt, so the node droops by about 1% of dV at 9.4 uA as gm3 ramps
 xholdn outn cal hn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xholdp
 xclr clp clr cln vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equalises the CL node only, so small
 .ends biquad

@@ -187,3 +187,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | slow_cold | 8 | 7 | 201.5 | 205.2 | 198.7 | 0.986 | 1.013 |
   | fast_cold | 18 | 22 | 197.9 | 202.2 | 194.0 | 1.001 | 0.965 |
   | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
+- **Hold switch taken as 20 Ohm.** The sections' hold switches (nfet 20/0.15, gate at vddd) were sized as about 20 Ohm, for a droop under 0.5% of dV. An operating point of the device alone at tt with 9.4 uA through it and its source at 0.5 V gave 61 Ohm, so the node droops by about 1% of dV (0.57 mV against 52 mV) at the end of gm3's ramp. The split Cr takes this drop at its mean, as it does the bench's own switch. The comments now give the measured figure.
