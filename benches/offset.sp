@@ -7,11 +7,6 @@ input offset and high-range gain of the whole channel, one mismatch sample a run
 .include cells/cuechop.spice
 .include $ROOT/benches/calibration.inc
 
-* CODES
-* The samples run at the mid code with the tuner off, without a search of
-* their own.
-.param cal=0
-
 * SUPPLIES
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
@@ -25,9 +20,10 @@ vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL THROUGH KIT BUFFERS
-* Awake in the high range, low-pass released.
+* Awake in the high range, low-pass held while the sections are calibrated
+* and released after.
 xbuf_en vddd 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-vlpf lpf_src 0 dc 0
+vlpf lpf_src 0 dc {vddd * cal}
 xbuf_lpf lpf_src 0 0 vddd vddd lpf_rst sky130_fd_sc_hd__buf_2
 xbuf_range vddd 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 
@@ -45,9 +41,11 @@ rloadn outn vcm 500k
 .option klu
 
 .control
-save xdut.xch.demp xdut.xch.demn outp outn
+save dout_a dout_b vddd
 let lpf_offset_v = 0
 let dem0 = 0
+.include $ROOT/benches/calibration.ctl
+save xdut.xch.demp xdut.xch.demn outp outn
 op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
 
