@@ -6,16 +6,19 @@
 * than running the sequencer.
 * Each trial code is set with alter on the code sources, so the deck is
 * parsed once for the whole search and a mismatch sample keeps its draw.
-* A reset took longer than the decision itself. Every transient still starts
-* from the power-down operating point with the code under test.
-* The code sources load at the mid code, so bit 4 carries the high level.
-* KLU is set here and the reset after the search restores the deck's own
-* solver for the analyses that follow.
+* Every transient still starts from the power-down operating point with the
+* code under test.
 let code_a = 0
 let code_b = 0
-let high = @vtrim_a4[dc]
 let step = 16
+
+* The code sources load at the mid code, so bit 4 carries the high level.
+let high = @vtrim_a4[dc]
+
+* KLU for the search alone. The reset after it restores the deck's own
+* solver for the analyses that follow.
 option klu
+
 while step >= 1
   let trial_a = code_a + step
   let trial_b = code_b + step
