@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Centres over the mismatch samples run high.** `make calsamples` on 38b9da6 gave f0_a from 168.7 to 208.0 kHz and f0_b from 169.1 to 209.0 kHz at tt, with 12 of the 30 samples outside 190 to 210 kHz (sample 13 worst). In every miss both sections' codes climb together (23 and 23 in samples 2, 4 and 19), so the shared held levels, not the sections, decide those searches, as at slow_hot. With one buffer pair a section, `make calsamples` on the circuits of 57aa210 kept all 30 samples within range: f0_a 198.6 to 204.9 kHz, f0_b 197.0 to 201.6 kHz, codes 7 to 16 and 8 to 18. After the buffers' current cut, the same target on 4610769 gave f0_a 199.4 to 206.1 kHz and f0_b 194.2 to 201.6 kHz, codes 7 to 16 and 9 to 18.
 - **Crossings after calibration.** The ac and offset benches at the six crossings (mk/crossings.py --bench ac --bench offset on 059494d) kept f0 within 192.4 to 202.4 kHz, but f0_b fell to 189.2 kHz at fast_hot_low_vdd and section A's search ended on code 0 at fast_hot_rc_high, where high capacitance and fast devices need less capacitance than the banks' floor gives. The high-range gain over two samples fell to 26.2 to 29.3 dB at fast_cold_rc_high and fast_hot_rc_high, where the offset bench still runs at the mid code without a search and the sections sit at their untrimmed centres. Not mended.
 - **Offset samples at the mid code.** The offset bench ran its mismatch samples at code 16 with the tuner off, because the search would have added about 2 CPU-minutes a sample, so gain_samples did not see each section's own calibration. Two changes make the search cheaper without moving a code. The trial codes are set with alter on the code sources, so the deck is parsed once for the search and once after it (a reset takes about 0.75 s at slow_hot, one decision about 11 s). Since the static decision stage replaced the latch, the search's transients also take steps of up to 250 ns in place of 50 ns. In a scratch copy of the ac deck at tt the five transients then took 8,408 iterations against 13,603, the held differences at the comparators moved by 0.08 mV at most, and the smallest, section B's last bit, went from +83 uV to +80 uV. A 500 ns limit gave no further gain (8,936 iterations), as the truncation error then sets the step. The ac bench on cb1f6e5 found the same codes and centres at the five corners. The offset bench now runs the search in every sample, with the low-pass held during it as in the lowrange bench. Over the 30 samples at tt (cb1f6e5) the codes came to 7 to 14 and 8 to 15, the high-range gain to 37.08 to 37.80 dB against 34.61 to 37.62 dB at the mid code in the CI of 4610769, and the offset to -46.5 to 40.2 uV. In the first three samples alone the gain rose from 36.07 to 36.78 dB at the mid code to 37.44 to 37.70 dB.
-- **Search still costly in the channel benches.** In the offset deck one decision takes about 6,900 iterations. The operating point takes 2,900 of them, because dynamic gmin stepping fails there and true gmin stepping completes it, and the transient 4,000, for 855 timepoints set mostly by the chopper clock's edges. The five decisions take about 34,200 iterations against 16,100 for the rest of a sample (scratch copy of the offset deck at tt, sample 1), so a sample takes about three times as long as at the mid code. The 30 samples took 135 CPU-minutes on a shared machine (166 to 364 s each), against 54 to 83 s a sample for the first three at the mid code. A gmin factor of 100 let dynamic gmin stepping complete the offset deck's operating point in 1,822 iterations, and the ac deck's in 1,354 against 1,528, but it has not been run at the five corners. Spice3 gmin stepping (gminsteps=10) failed, and the source stepping after it failed in three of the five decisions of the ac deck. A search in one transient, with the decisions read and the codes moved between stop and resume as the sequencer does at its falling edges, would need one operating point instead of five and 107.5 us of transient in place of 137.5 us. Not mended.
+- **Search still costly in the channel benches.** In the offset deck one decision takes about 6,900 iterations. The operating point takes 2,900 of them, because dynamic gmin stepping fails there and true gmin stepping completes it, and the transient 4,000, for 855 timepoints set mostly by the chopper clock's edges. The five decisions take about 34,200 iterations against 16,100 for the rest of a sample (scratch copy of the offset deck at tt, sample 1), so a sample takes about three times as long as at the mid code. The 30 samples took 135 CPU-minutes on a shared machine (166 to 364 s each), against 54 to 83 s a sample for the first three at the mid code. The lowrange bench at tt took 272 CPU-s before these changes and 273 CPU-s after, run side by side (the same codes 11 and 13 and 18.285 dB), so in the channel benches the longer step limit gains nothing. A gmin factor of 100 let dynamic gmin stepping complete the offset deck's operating point in 1,822 iterations, and the ac deck's in 1,354 against 1,528, but it has not been run at the five corners. Spice3 gmin stepping (gminsteps=10) failed, and the source stepping after it failed in three of the five decisions of the ac deck. A search in one transient, with the decisions read and the codes moved between stop and resume as the sequencer does at its falling edges, would need one operating point instead of five and 107.5 us of transient in place of 137.5 us. Not mended.
 
 ## Low-pass
 
