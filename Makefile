@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records calsamples area
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records area
 
 all: build/sequencer.vvp extract
 
@@ -53,11 +53,6 @@ test: all unit
 
 clean:
 	rm -rf build
-
-# CALIBRATED CENTRES OVER THE MISMATCH SAMPLES (outside CI, 2.4 CPU-minutes a sample at tt)
-# Each of the 30 fixed-seed samples runs its own search at typical.
-calsamples: all
-	$(SIGNOFF) sim $(CONFIG) calsamples --corner tt --samples 30
 
 # CROSSINGS (outside CI, about half an hour on two cores)
 crossings: all

@@ -12,11 +12,13 @@ vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
 
 * DETECTOR
-vdet det 0 pwl(0 0 50u 0 50.1u 1m)
+vdet det 0 dc 0 ac 1 pwl(0 0 50u 0 50.1u 1m)
 rdet det inp 10k
 
 * CLOCK THROUGH A KIT INVERTER
-vclk clk_src 0 pulse(0 {vddd} 2.5u 1n 1n 2.5u 5u)
+* The clock stands still during the search, as the ac bench's phases do,
+* because its edges took most of the search's time steps.
+vclk clk_src 0 pulse(0 {vddd * (1 - cal)} 2.5u 1n 1n 2.5u 5u)
 xclkinv clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__inv_2
 
 * CONTROL THROUGH KIT BUFFERS
@@ -48,6 +50,31 @@ let dem0 = 0
 save xdut.xch.demp xdut.xch.demn outp outn
 op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))
+
+* CENTRES WITH THE CODES FOUND
+* The clock rests at its first level in the operating point, so the
+* modulator and demodulator hold one phase, as in the ac bench.
+save xdut.xch.modp xdut.xch.modn xdut.xch.sap xdut.xch.san xdut.xch.sbp xdut.xch.sbn xdut.xch.muxp xdut.xch.muxn
+ac dec 100 10k 10meg
+let amp = db((v(xdut.xch.muxp) - v(xdut.xch.muxn)) / (v(xdut.xch.modp) - v(xdut.xch.modn)))
+let gain_a = db((v(xdut.xch.sap) - v(xdut.xch.san)) / (v(xdut.xch.modp) - v(xdut.xch.modn)))
+let gain_b = db((v(xdut.xch.sbp) - v(xdut.xch.sbn)) / (v(xdut.xch.sap) - v(xdut.xch.san)))
+meas ac peak_db max amp
+meas ac peak_a_db max gain_a
+meas ac peak_b_db max gain_b
+let edge = peak_db - 3.0103
+let edge_a = peak_a_db - 3.0103
+let edge_b = peak_b_db - 3.0103
+meas ac low when amp=edge rise=1
+meas ac high when amp=edge fall=1
+meas ac low_a when gain_a=edge_a rise=1
+meas ac high_a when gain_a=edge_a fall=1
+meas ac low_b when gain_b=edge_b rise=1
+meas ac high_b when gain_b=edge_b fall=1
+let f0_khz = sqrt(low * high) / 1e3
+let f0_a_khz = sqrt(low_a * high_a) / 1e3
+let f0_b_khz = sqrt(low_b * high_b) / 1e3
+print f0_khz f0_a_khz f0_b_khz
 
 * One transient, with the detector stepped from 0 to 1 mV halfway. Six
 * chopper cycles of warm-up and four averaged at 0 mV, then five of settling
