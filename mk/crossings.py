@@ -16,7 +16,8 @@ BUILD = ROOT / "build" / "crossings"
 # BENCHES AND THE BLOCKS THEY SHOW
 # Longest first, so that two workers finish close together.
 BENCHES = [
-    ("offset", "whole channel with mismatch (2 samples, the fewest signoff runs)", ["--samples", "2"]),
+    ("offset", "whole channel with mismatch (2 samples, the fewest signoff runs), each sample with its own search",
+     ["--samples", "2", "--at", "search=1"]),
     ("lowrange", "range mux, section B clipping, low range", []),
     ("section", "section B at its full swing", []),
     ("logic_probe", "clock driver and sequencer", []),
