@@ -96,7 +96,7 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - One unit cell as the replica of both sections. Its own Gm error (about 3% at 1 sigma from the triode devices) lands on every section, and section B's gm4 is gm_wide, whose ratio to the unit moves by 8% over the crossings. A search that keeps a bit when the result is high truncates, and a quarter of parts would reach code 0 or 31 at the outer crossings.
      - f0 budget of 190 to 210 kHz and the code range fail
      - Each section calibrates itself on its own gm4 and CL node with its own comparator and code. The reference sits half a step low so the search rounds, and the banks keep a step to spare beyond the crossings.
-     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner, rows f0_a, f0_b and the code rows); calsamples bench over 30 samples (make calsamples, outside CI); make crossings
+     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner, rows f0_a, f0_b and the code rows); offset bench with each sample's own search over the 30 samples (make offsetsearch, outside CI); make crossings
    * - R15
      - The replica held at vcm during reset. vcm has a source of about 114 kOhm and already carries the low-pass reset, so it settles in 9 to 12 us, and each bank switched kicks it by up to 0.14 V.
      - wrong codes and the channel disturbed during the search
@@ -120,5 +120,5 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
    * - R19
      - The output node held through a divider tap and a switch. Its own gm2, gm3 (from the rising CL node) and gm1 drive current into it, so with 1 kOhm of source the held level is off by 1.5% to 9% by the end of an integration.
      - f0 budget
-     - Each section has its own pair of low-impedance buffers, which hold its output through 20 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
-     - chain bench (held_error_pct at every corner); tuner bench; ac bench (f0 at every corner). The buffers reach 793 Ohm at tt, not the 60 Ohm aimed at, and the held difference still sags by 9.1% over an integration (held_level_stiffness in signoff/pending), but the centres meet 190 to 210 kHz at the five corners
+     - Each section has its own pair of low-impedance buffers, which hold its output through 61 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
+     - chain bench (held_error_pct at every corner); tuner bench; ac bench (f0 at every corner). The buffers reach 969 Ohm at tt within the 30 uA of calibration current, not the 60 Ohm aimed at, and the held difference still sags by 10.0% over an integration (held_level_stiffness in signoff/pending), but the centres meet 190 to 210 kHz at the five corners
