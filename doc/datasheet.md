@@ -127,7 +127,7 @@ At every wake-up each section measures its own gm4 against its own CL node. Its 
 
 Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner's reference holds the gate-source voltage of a long nfet across a resistor, so its current does not follow the supply. The tuner draws 24.6 uA while cal_en is high at tt, 21.6 uA at slow_hot, 29.1 uA at fast_cold and 28.7 uA at fast_hot (tuner bench on cc1d4b6, schematic), within the 30 uA that the calibration may take, and 0.24 nA at tt and 11 nA at fast_hot once cal_en has fallen. The calibration adds 38,033 um2 of device area (`make area`, the sum of the devices' own areas with no spacing or wiring): the tuner 15,818 um2, section A's banks and switches 9,926 um2, section B's 12,282 um2 and the two code drivers 6 um2. Section B's devices take 38,210 um2 and its drawn layout 184,127 um2.
 
-The generated calibration table above gives the codes and centres of the sign-off run at each corner, before the search (code 16) and after it. The ac bench's figures come from an .ac run after its own search, and the chain bench's codes from the sequencer acting through d_cosim. Over the 30 fixed-seed mismatch samples at tt, each with its own search (offset bench of the same run), the codes ran from 10 to 16 and 8 to 14, f0 from 198.4 to 202.6 kHz, f0_a from 197.9 to 203.6 kHz and f0_b from 197.6 to 204.7 kHz. `make offsetsearch` runs these samples since d43a2ce, which runs them at the mid code in CI. The search at tt gave the same codes and 199.4 kHz with a 45% and a 55% clock (row f0_duty). doc/crossings.md gives the codes and centres at the six crossings.
+The generated calibration table above gives the codes and centres of the sign-off run at each corner, before the search (code 16) and after it. The ac bench's figures come from an .ac run after its own search, and the chain bench's codes from the sequencer acting through d_cosim. Over the 30 fixed-seed mismatch samples at tt, each with its own search (offset bench of the same run), the codes ran from 10 to 16 and 8 to 14, f0 from 198.4 to 202.6 kHz, f0_a from 197.9 to 203.6 kHz and f0_b from 197.6 to 204.7 kHz. `make offsetsearch` runs these samples since d43a2ce, which runs them at the mid code in CI. The search at tt gave the same codes and 199.4 kHz with a 45% and a 55% clock (row f0_duty). At the six crossings of doc/crossings.md (ac bench on 0abae19) the centres before the search spread from about 150 kHz to 241 kHz, and after it f0 ran from 195.7 to 203.1 kHz, f0_a from 193.0 to 202.9 kHz and f0_b from 196.1 to 204.9 kHz, with codes 3 to 27 in section A and 2 to 26 in section B. In the offset bench there section B's code reached 1 at fast_hot_rc_high, so its drawn banks leave no step to spare at the high-capacitance end.
 
 | Signal | Direction | Meaning |
 |---|---|---|
