@@ -18,7 +18,7 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-The table was made by `bash .ci/run` in a fresh clone of commit 0abae19 with an empty HOME on 2026-12-24, on 8 cores while two crossing runs shared them. Its `signoff run` covers the five corners, each bench with the codes of its own search, and 30 fixed-seed mismatch samples for the offset rows, each with its own search in that commit. Since d43a2ce CI runs those samples at the mid code and `make offsetsearch` runs them with their search, for CI's time. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
+The table was made by `bash .ci/run` in a fresh clone of commit 0abae19 with an empty HOME on 2026-12-24, on 8 cores while two crossing runs shared them. Its `signoff run` covers the five corners, each bench with the codes of its own search, and 30 fixed-seed mismatch samples for the offset rows, each with its own search in that commit. Since d43a2ce CI runs those samples at the mid code and `make offsetsearch` runs them with their search, for CI's time. The same command on the later commit 436d3bb took 1869 s with nothing else running, passed with SIGNOFF OPEN and gave the same figures, except the offset rows at the mid code: -43.0 to 53.5 uV of offset and 34.78 to 37.67 dB of gain over the 30 samples. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
 | Figure | Limit | Least | Greatest | Worst corner | View | Status |
 |---|---|---|---|---|---|---|
