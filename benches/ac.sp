@@ -43,28 +43,17 @@ save dout_a dout_b vddd
 save sap san sbp sbn muxp muxn modp modn
 
 * CENTRES AT THE MID CODE
-* The deck starts at code 16 with the tuner in power-down, as the channel
-* does before its search.
+* The deck starts at code 16, the search's first trial, with the tuner in
+* power-down.
 ac dec 100 10k 10meg
-let amp_mid = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
-let gain_a_mid = db((v(sap) - v(san)) / (v(modp) - v(modn)))
-let gain_b_mid = db((v(sbp) - v(sbn)) / (v(sap) - v(san)))
-meas ac peak_mid_db max amp_mid
-meas ac peak_a_mid_db max gain_a_mid
-meas ac peak_b_mid_db max gain_b_mid
-let edge_mid = peak_mid_db - 3.0103
-let edge_a_mid = peak_a_mid_db - 3.0103
-let edge_b_mid = peak_b_mid_db - 3.0103
-meas ac low_mid when amp_mid=edge_mid rise=1
-meas ac high_mid when amp_mid=edge_mid fall=1
-meas ac low_a_mid when gain_a_mid=edge_a_mid rise=1
-meas ac high_a_mid when gain_a_mid=edge_a_mid fall=1
-meas ac low_b_mid when gain_b_mid=edge_b_mid rise=1
-meas ac high_b_mid when gain_b_mid=edge_b_mid fall=1
-let f0_mid_khz = sqrt(low_mid * high_mid) / 1e3
-let f0_a_mid_khz = sqrt(low_a_mid * high_a_mid) / 1e3
-let f0_b_mid_khz = sqrt(low_b_mid * high_b_mid) / 1e3
-let q_a_mid = sqrt(low_a_mid * high_a_mid) / (high_a_mid - low_a_mid)
+let amp = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
+let gain_a = db((v(sap) - v(san)) / (v(modp) - v(modn)))
+let gain_b = db((v(sbp) - v(sbn)) / (v(sap) - v(san)))
+.include $ROOT/benches/centres.ctl
+let f0_mid_khz = f0_khz
+let f0_a_mid_khz = f0_a_khz
+let f0_b_mid_khz = f0_b_khz
+let q_a_mid = q_a
 print f0_mid_khz f0_a_mid_khz f0_b_mid_khz q_a_mid
 
 * The search keeps its codes in the constant plot, which must be current.
@@ -74,30 +63,9 @@ ac dec 100 10k 10meg
 let amp = db((v(muxp) - v(muxn)) / (v(modp) - v(modn)))
 let gain_a = db((v(sap) - v(san)) / (v(modp) - v(modn)))
 let gain_b = db((v(sbp) - v(sbn)) / (v(sap) - v(san)))
-
-* PEAKS AND HALF-POWER POINTS
-* Each centre is the geometric mean of its half-power points, exact for a
-* second-order band-pass and finer than the frequency grid.
-meas ac peak_db max amp
-let edge = peak_db - 3.0103
-meas ac low when amp=edge rise=1
-meas ac high when amp=edge fall=1
-meas ac peak_a_db max gain_a
-meas ac peak_b_db max gain_b
-let edge_a = peak_a_db - 3.0103
-let edge_b = peak_b_db - 3.0103
-meas ac low_a when gain_a=edge_a rise=1
-meas ac high_a when gain_a=edge_a fall=1
-meas ac low_b when gain_b=edge_b rise=1
-meas ac high_b when gain_b=edge_b fall=1
+.include $ROOT/benches/centres.ctl
 meas ac amp_200k find amp at=200k
 meas ac amp_2m find amp at=2meg
-
-let f0_khz = sqrt(low * high) / 1e3
-let f0_a_khz = sqrt(low_a * high_a) / 1e3
-let f0_b_khz = sqrt(low_b * high_b) / 1e3
-let q_a = sqrt(low_a * high_a) / (high_a - low_a)
-let q_b = sqrt(low_b * high_b) / (high_b - low_b)
 let reject_2mhz_db = amp_200k - amp_2m
 * RESPONSE FOR THE DATASHEET PLOTS
 set wr_singlescale

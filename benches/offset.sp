@@ -68,21 +68,7 @@ ac dec 100 10k 10meg
 let amp = db((v(xdut.xch.muxp) - v(xdut.xch.muxn)) / (v(xdut.xch.modp) - v(xdut.xch.modn)))
 let gain_a = db((v(xdut.xch.sap) - v(xdut.xch.san)) / (v(xdut.xch.modp) - v(xdut.xch.modn)))
 let gain_b = db((v(xdut.xch.sbp) - v(xdut.xch.sbn)) / (v(xdut.xch.sap) - v(xdut.xch.san)))
-meas ac peak_db max amp
-meas ac peak_a_db max gain_a
-meas ac peak_b_db max gain_b
-let edge = peak_db - 3.0103
-let edge_a = peak_a_db - 3.0103
-let edge_b = peak_b_db - 3.0103
-meas ac low when amp=edge rise=1
-meas ac high when amp=edge fall=1
-meas ac low_a when gain_a=edge_a rise=1
-meas ac high_a when gain_a=edge_a fall=1
-meas ac low_b when gain_b=edge_b rise=1
-meas ac high_b when gain_b=edge_b fall=1
-let f0_khz = sqrt(low * high) / 1e3
-let f0_a_khz = sqrt(low_a * high_a) / 1e3
-let f0_b_khz = sqrt(low_b * high_b) / 1e3
+.include $ROOT/benches/centres.ctl
 print f0_khz f0_a_khz f0_b_khz
 
 * One transient, with the detector stepped from 0 to 1 mV halfway. Six

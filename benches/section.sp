@@ -177,7 +177,7 @@ end
 print unit_tail_worst_v unit_cmfb_tail_worst_v wide_tail_worst_v wide_cmfb_tail_worst_v in_tail_worst_v in_cmfb_tail_worst_v
 
 save lop lon sop son dop don xdc_clp xdc_cln i(vhlp) i(vhln) i(vhsp) i(vhsn) i(vhdp) i(vhdn) i(vhcp) i(vhcn)
-* Twenty microseconds of settling, then four periods. Forty microseconds of
+* Twenty microseconds of settling, then four periods. The earlier 40 us of
 * settling gave the same figures to four digits at tt.
 tran 20n 40u
 let tstart = 20u

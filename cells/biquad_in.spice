@@ -17,8 +17,8 @@ xgm3 clp cln outn outp vcm vbp en vdda vss gm
 * terminal t0..t4 turns them on (vdda, inverted) or off (vss, depletion only,
 * about 18% left). The code then spans 0.71 to 1.34 of the capacitance that
 * gives 200 kHz at tt in steps of 2.0% of it, and both nodes scale alike.
-* The span takes the crossings' 150 to 241 kHz at code 16, so the search
-* ends between codes 4 and 26 there.
+* The span takes the crossings' 150 to 241 kHz at code 16, and the ac bench
+* there ends its search between codes 3 and 27.
 xcp vdda outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ small, section B's ten gm1 gates and the tuner's Cr already sit on this node
 xcn vdda outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.6 l=20 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ matches xcp
 xclp vdda clp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=82.7 l=20 ad=23.983 as=23.983 pd=165.98 ps=165.98 $ C = CL at every code with the gates on each node

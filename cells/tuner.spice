@@ -563,7 +563,7 @@ xmiro x dm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=1
 * y idles only a few hundred mV below vdda at ff. The source into y is a
 * low-Vt copy of the core's diode, which stays saturated there. A regular
 * device from pbias went into triode while the buffer sank the load, and its
-* current then moved with y and cut the first stage's gain to about 10.
+* current then moved with y and cut the first stage's gain.
 xabsrc y pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.5 uA into y, low Vt from the core's diode
 xabsnk x nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA out of x
 xfn y vbn x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA, same density as xcn2

@@ -39,7 +39,7 @@ ELECTRICAL = [
     ("bias_startup", "Bias start-up", "us", 2, "schematic"),
     ("model_agreement", "Model gain minus transistors' gain", "dB", 2, "model and B extracted"),
 ]
-# FIGURE, LABEL, DIGITS; the mid code 16 applies before the search
+# FIGURE, LABEL, DIGITS; before the search means at the mid code 16, its first trial
 CALIBRATION = [("code_a", "code_a", 0), ("code_b", "code_b", 0),
                ("f0_a_mid_khz", "f0_a before (kHz)", 1), ("f0_b_mid_khz", "f0_b before (kHz)", 1),
                ("f0_a_khz", "f0_a (kHz)", 1), ("f0_b_khz", "f0_b (kHz)", 1), ("f0_khz", "f0 (kHz)", 1)]

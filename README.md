@@ -14,7 +14,7 @@ cuechop is a chopper readout channel for NMOS plasma-wave THz detectors, on SKY1
                                calibration phases, trim_a[4:0], trim_b[4:0]
 ```
 
-Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q near 1. Its capacitors are pfet_01v8_lvt devices in inversion, each a fixed part and five binary banks switched by the banks' channel terminal, so that a five-bit code moves f0 from about 1.4 times its typical value (1.3 in section B) at code 0 to 0.75 times at code 31, in steps of about 2%. At every wake-up the sequencer tunes both sections to the clock by a binary search while the low-pass is held. Each section's output is held at vcm plus or minus dV from the tuner, its own gm4 integrates onto its CL node for one clock period with each sign, and a comparator with stored offset compares the difference with a multiple of dV, so that f0 = 200 kHz is set by ratios of resistors and capacitors. The range pin takes section B out of the path for the low range.
+Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q near 1. Its capacitors are pfet_01v8_lvt devices in inversion, each a fixed part and five binary banks switched by the banks' channel terminal, so that, by the banks' sizes, a five-bit code moves f0 from about 1.4 times its typical value (1.3 in section B) at code 0 to 0.75 times at code 31, in steps of about 2%. At every wake-up the sequencer tunes both sections to the clock by a binary search while the low-pass is held. Each section's output is held at vcm plus or minus dV from the tuner, its own gm4 integrates onto its CL node for one clock period with each sign, and a comparator with stored offset compares the difference with a multiple of dV, so that f0 = 200 kHz is set by ratios of resistors and capacitors. The range pin takes section B out of the path for the low range.
 
 ## Results
 

@@ -121,7 +121,7 @@ A change of range_request passes the same flip-flops. ready falls at once, witho
 
 ## Calibration
 
-Each section's capacitors are a fixed MOS capacitor and five binary banks of the same device, switched by their channel terminal (on at vdda, off at vss with only the depletion capacitance left). Section A's banks span 0.71 to 1.34 of the capacitance that gives 200 kHz at tt, in steps of 2.0%, and section B's drawn banks span 0.78 to 1.30 in steps of 1.7%. A higher code lowers f0. The code moves only DC terminals, so no switch sits in series with a signal node. Before the search both sections sit at code 16.
+Each section's capacitors are a fixed MOS capacitor and five binary banks of the same device, switched by their channel terminal (on at vdda, off at vss with only the depletion capacitance left). Section A's banks span 0.71 to 1.34 of the capacitance that gives 200 kHz at tt, in steps of 2.0%, and section B's drawn banks span 0.78 to 1.30 in steps of 1.7%. A higher code lowers f0. The code moves only DC terminals, so no switch sits in series with a signal node. The sequencer holds code 0 from enable until the search starts, and the search's first trial is code 16, the middle of the range. The centres before the search are given at code 16.
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds. The search sees only gm4 against CL, so each section's ratio also takes the part of its f0 that it cannot see: Cr:Cs is 55:9 in section A and 62:18 in section B.
 
