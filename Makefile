@@ -5,7 +5,7 @@ LAYOUT_CONFIG := signoff/biquad.toml
 CORNER ?= tt
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records area offsetsearch
+.PHONY: all chain bench unit signoff test plots clean layout extract layout-plot crossings datasheet flow model-records area
 
 all: build/sequencer.vvp extract
 
@@ -53,10 +53,6 @@ test: all unit
 
 clean:
 	rm -rf build
-
-# OFFSET SAMPLES WITH THEIR OWN SEARCH (outside CI, about 4 CPU-minutes a sample at tt)
-offsetsearch: all
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --at search=1
 
 # CROSSINGS (outside CI, about half an hour on two cores)
 crossings: all

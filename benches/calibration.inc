@@ -1,19 +1,21 @@
 * CALIBRATION STIMULI
-* One decision of the search as the sequencer times it. The operating point
-* is the tuner in power-down with the code under test applied, so that its
-* latches start from their reset state. cal_en rises at 1 us, the falling
-* edge F1 stores and resets, the CL reset opens at E2 and E4, the first
-* result is stored at E3 and the strobe rises at E5. Every source is scaled by
-* cal, so cal = 0 leaves the channel in normal operation with the code found.
+* The five decisions of the search back to back, as the sequencer times
+* them. The operating point is the tuner in power-down with code 16, the first
+* trial, applied. cal_en rises at 1 us and each bit takes four periods from
+* its E1 (5 us, then every 20 us): the falling edge F1 starts the store and
+* the CL reset, the reset opens at E2 and E4, the first result is stored at
+* E3, pol rises at F3 and the strobe rises at E5, the next bit's E1. Every
+* source is scaled by cal, so cal = 0 leaves the channel in normal operation
+* with the code found.
 .param cal=1 trim_a=16 trim_b=16 period=5u high_time=2.5u
 .param e1={period} f1={e1 + high_time} e2={e1 + period} e3={e1 + 2 * period} f3={e3 + high_time}
-.param e4={e1 + 3 * period} e5={e1 + 4 * period}
+.param e4={e1 + 3 * period} e5={e1 + 4 * period} bit_time={4 * period}
 
 vcal_en cal_en_src 0 pwl(0 0 1u 0 {1u + 1n} {vddd * cal})
-vpol pol_src 0 pwl(0 0 {f3} 0 {f3 + 1n} {vddd * cal})
-vclr clr_src 0 pwl(0 0 {f1} 0 {f1 + 1n} {vddd * cal} {e2} {vddd * cal} {e2 + 1n} 0 {f3} 0 {f3 + 1n} {vddd * cal} {e4} {vddd * cal} {e4 + 1n} 0)
-vstore store_src 0 pwl(0 0 {f1} 0 {f1 + 1n} {vddd * cal} {e3} {vddd * cal} {e3 + 1n} 0)
-vstrobe strobe_src 0 pwl(0 0 {e5} 0 {e5 + 1n} {vddd * cal})
+vpol pol_src 0 pulse(0 {vddd * cal} {f3} 1n 1n {2 * period - 1n} {bit_time})
+vclr clr_src 0 pulse(0 {vddd * cal} {f1} 1n 1n {e2 - f1 - 1n} {2 * period})
+vstore store_src 0 pulse(0 {vddd * cal} {f1} 1n 1n {e3 - f1 - 1n} {bit_time})
+vstrobe strobe_src 0 pulse(0 {vddd * cal} {e5} 1n 1n {period - 1n} {bit_time})
 
 xbuf_cal_en cal_en_src 0 0 vddd vddd cal_en sky130_fd_sc_hd__buf_2
 xbuf_pol pol_src 0 0 vddd vddd cal_pol sky130_fd_sc_hd__buf_2

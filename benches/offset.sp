@@ -7,12 +7,6 @@ input offset and high-range gain of the whole channel, one mismatch sample a run
 .include cells/cuechop.spice
 .include $ROOT/benches/calibration.inc
 
-* CODES
-* With search = 1 each sample runs its own search first (make offsetsearch).
-* CI runs the samples at the mid code with the tuner off, because the five
-* decisions take about three times the rest of a sample.
-.param search=0 cal={search}
-
 * SUPPLIES
 vvdda vdda 0 dc {vdd}
 vvddd vddd 0 dc {vddd}
@@ -52,10 +46,10 @@ rloadn outn vcm 500k
 save dout_a dout_b vddd
 let lpf_offset_v = 0
 let dem0 = 0
-let searching = @vlpf[dc]
-if searching > 0
+
+* CODES
+* Each sample runs its own search, so its codes take its own mismatch.
 .include $ROOT/benches/calibration.ctl
-end
 save xdut.xch.demp xdut.xch.demn outp outn
 op
 let lpf_offset_v = (v(outp) - v(outn)) - (v(xdut.xch.demp) - v(xdut.xch.demn))

@@ -17,7 +17,7 @@ BUILD = ROOT / "build" / "crossings"
 # Longest first, so that two workers finish close together.
 BENCHES = [
     ("offset", "whole channel with mismatch (2 samples, the fewest signoff runs), each sample with its own search",
-     ["--samples", "2", "--at", "search=1"]),
+     ["--samples", "2"]),
     ("lowrange", "range mux, section B clipping, low range", []),
     ("section", "section B at its full swing", []),
     ("logic_probe", "clock driver and sequencer", []),
