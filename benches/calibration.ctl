@@ -74,11 +74,5 @@ alterparam trim_a = $&code_a
 alterparam trim_b = $&code_b
 alterparam cal = 0
 reset
-* A deck that calibrates section B alone sets section_b_only, because its
-* section A comparator then sees no section.
-if $?section_b_only
-  echo "code_b = $&code_b"
-else
-  echo "code_a = $&code_a"
-  echo "code_b = $&code_b"
-end
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
