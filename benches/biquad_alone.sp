@@ -20,12 +20,14 @@ rsp srcp inp 10k
 rsn srcn inn 10k
 
 * SECTION B
-* Tuning code 16 (t4 on), calibration switches open, holds at vcm.
-vt0 t0 0 dc 0
-vt1 t1 0 dc 0
-vt2 t2 0 dc 0
-vt3 t3 0 dc 0
-vt4 t4 0 dc {vdd}
+* Tuning code 16 unless set (--at code=0,31), calibration switches open,
+* holds at vcm.
+.param code = 16
+vt0 t0 0 dc {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vt1 t1 0 dc {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2 0 dc {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt3 t3 0 dc {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vt4 t4 0 dc {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vcal cal 0 dc 0
 vclr clr 0 dc 0
 xsb inp inn sbp sbn sbclp sbcln vcm vbp vddd t0 t1 t2 t3 t4 cal clr vcm vcm vdda 0 biquad

@@ -21,16 +21,20 @@ WIDE = dict(UNIT, tail=(8, 2), degeneration=(1.3, 1), ref_cascode=(4.2, 1), ref_
 # SECTION CAPACITORS
 # W of one side in um, all at L = 20. Banks are binary from their LSB. The
 # plans give fingers per side, tier by tier, and the fingers of a part share
-# its W equally. Banks over 13.2 um are split into 13.2 um fingers, which stay
-# in the model bin of the schematic's device (7 um to 100 um).
+# its W equally. Every finger stays in the model bin of its schematic device:
+# the output node's LSB is one 4.3 um finger (3 um to 5 um) and its other
+# banks 8.6 um fingers, and the CL node's banks are all 7.9 um fingers (7 um
+# and over). No finger is wider than 14 um, so that every point of its
+# diffusion stays within 15 um of the row's tap strip. A bank split over two
+# tiers has its sides swapped between them, so it stays in common centroid.
 CAPACITOR_LENGTH = 20
-OUTPUT_FIXED = 88
-OUTPUT_LSB = 3.3
-LOAD_FIXED = 189
-LOAD_LSB = 6.6
-OUTPUT_PLAN = [{"fixed": 4, 0: 1}, {"fixed": 4, 1: 1}, {4: 4, 2: 1}, {3: 2}]
-LOAD_PLAN = [{"fixed": 4, 4: 2}, {"fixed": 4, 4: 2}, {"fixed": 4, 4: 2},
-             {"fixed": 2, 4: 2, 2: 2}, {3: 4, 1: 1, 0: 1}]
+OUTPUT_FIXED = 69.2
+OUTPUT_LSB = 4.3
+LOAD_FIXED = 164.4
+LOAD_LSB = 7.9
+OUTPUT_PLAN = [{"fixed": 4, 0: 1}, {"fixed": 4, 1: 1}, {4: 4, 2: 1}, {4: 4, 2: 1}, {3: 4}]
+LOAD_PLAN = [{"fixed": 4, 4: 4}, {"fixed": 4, 4: 4}, {"fixed": 4, 4: 4}, {4: 4, 3: 4},
+             {3: 4, 2: 4}, {"fixed": 4, 1: 2, 0: 1}]
 
 # CALIBRATION SWITCHES
 HOLD = (20, 0.15)
