@@ -94,6 +94,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Benches three times slower on the extracted section.** The drawn section holds 1,322 devices against the schematic's 484, because wide devices are split into fingers for common centroid and every row carries a dummy at each end (370 dummies). ngspice evaluates each of them as its own BSIM4 instance, so every bench that holds section B ran about three times longer, and the CI of ad8251e took 80 minutes. KLU and a coarser maximum step did not help (no gain and 19%). We now simulate a merged netlist. layout/merge.py reads the netlist that `signoff extract` writes, drops the dummies (all four terminals on one net) and merges the fingers that share model, W, L, gate, bulk and source/drain nets into one device with m and mult equal to their count. m scales current, charge and noise, and mult scales the kit's mismatch sigma as for independent fingers. Every capacitor is kept. The m sits only on the kit's device subcircuits, never on one of ours, and ngspice gave equal drain current and transconductance for one nfet with m=3 and three repeated ones (a small deck at tt, mismatch off). Both configurations name the merged netlist as section B's extracted view, while lvs still compares Magic's own extraction of the GDS with the schematic. The merged netlist has 484 devices. signoff/biquad.toml gave f0_b 177.058 kHz and q_b 0.95127 with it, against 177.062 kHz and 0.95127 with Magic's netlist. The clean CI of ae9112a took 42 minutes, with three other jobs on the machine, and every figure without mismatch came out as in the CI of ad8251e. The 30 mismatch samples drew anew, because a merged device takes one draw where its fingers took one each (offset -42.3 to 43.0 uV against -54.4 to 36.3 uV).
 - **No model for the widest capacitors.** The kit's pfet_01v8_lvt bins end at W = 100 um, so ngspice stops with "could not find a valid modelname" on the schematic's single devices of 189 um (the CL node's fixed part) and 105.6 um (its t4 bank), as it did on the 312 um device before. Section B is simulated from its extraction only, and the drawing keeps every finger in a bin. The banks are split so that each finger stays in the bin of its schematic device where the kit has one: single fingers of 3.3 um and 6.6 um for the smallest banks and 13.2 um fingers for the rest. The fixed parts are 8 fingers of 11 um (output node) and 14 fingers of 13.5 um (CL node) on each side.
 - **Block widened by the output node's capacitor.** The first plan stacked the output node's fixed part and banks in three tiers of twelve fingers, 55 um tall beside the 81 um cells of the same row, and the block came to 978 um by 191 um. Four tiers of at most ten fingers fill the row's height, and the block is now 965 um by 191 um (184,127 um2, 7.5% over the section without tuning). The upper row, with the CL node's capacitor in five tiers of twelve fingers, now sets the width.
+- **No step to spare at the high-capacitance end.** With banks of 3.3 um to 52.8 um on the output node, twice that on the CL node, and fixed parts of 88 um and 189 um, section B's code spanned 0.77 to 1.29 of the capacitance that gives 200 kHz at tt (biquad_alone bench at tt, extracted, codes 0, 16 and 31, on 045786d), and the search reached code 2 at fast_hot_rc_high in the ac bench and code 1 in both offset samples there. Q also fell from 0.981 at code 0 to 0.959 at code 31, so the two nodes did not scale alike. Q/f0 follows the output node's capacitance and 1/(Q f0) the CL node's, and over the three codes they put the untrimmed part of each node at 48.8 of its own steps on the output node and 43.5 on the CL node. The gates, wires and channel load are a larger share of the output node, so twice its banks on the CL node made that node move more. Each node's banks now take 2.0% of its own capacitance at code 16 a step (a 4.3 um LSB on the output node, 7.9 um on the CL node), and the fixed parts (69.2 um and 164.4 um) keep code 16 where it was. An off bank keeps 18% to 20% of its on capacitance for gate voltages of 0.4 V to 0.7 V (one 10/20 device at tt), and the sizes hardly move within that spread. On 9a41808 the extracted biquad_alone bench gives 282.3, 191.8 and 147.4 kHz at codes 0, 16 and 31 at tt, a span of 0.71 to 1.36 in steps of 2.1%, and Q moves by 0.3% or less over the code at tt, slow_cold and fast_hot (0.964 to 0.966, 0.981 to 0.985 and 0.934). The ac bench on 9a41808 (signoff sim at each corner, one run each, section B extracted, no mismatch samples) gives:
+
+  | Corner | code_a | code_b | f0 (kHz) | f0_a (kHz) | f0_b (kHz) | q_b | f0_b at code 16 (kHz) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 13 | 12 | 200.6 | 200.7 | 201.1 | 0.983 | 185.5 |
+  | slow_hot | 8 | 6 | 202.9 | 202.8 | 203.8 | 1.001 | 165.1 |
+  | fast_hot | 17 | 16 | 201.0 | 197.9 | 205.0 | 0.951 | 205.0 |
+  | fast_hot_rc_high | 3 | 4 | 201.4 | 202.9 | 200.7 | 0.949 | 153.4 |
+  | slow_cold_rc_low | 27 | 23 | 201.4 | 198.9 | 204.4 | 0.991 | 231.5 |
+
+  Section B's code now stays two steps or more from each end at both outer crossings. Section B's devices take 39,326 um2 (`make area`), of which the banks and calibration switches take 15,134 um2, against 38,210 um2 and 12,282 um2 before.
+- **Diffusion too far from a tap, with wider bank fingers.** The first drawing of the new CL banks had 15.8 um fingers for t1 to t4, and Magic flagged 76 LU.3 errors (P-diffusion 15 um or more from an N-tap) in that array, because each row has its tap strip along its top only. The CL node's banks are now 7.9 um unit fingers, 1 to 16 a side, and its fixed part 16 fingers of 10.275 um a side, in six tiers of at most 16 fingers, so no finger is wider than 14 um. The output node's banks are 8.6 um fingers beside one 4.3 um LSB, and its fixed part 8 fingers of 8.65 um a side, in five tiers. The CL array is 377 um by 88 um and still sets the block's width, which is now 1045.8 um by 185.4 um (193,878 um2, 5.3% more than before). signoff/biquad.toml then passed on 9a41808 with DRC in KLayout and Magic, LVS, the planted fault, f0_b of 177.1 to 210.9 kHz and q_b of 0.934 to 0.984 at code 16.
 
 ## Sequencer
 
