@@ -96,7 +96,7 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - One unit cell as the replica of both sections. Its own Gm error (about 3% at 1 sigma from the triode devices) lands on every section, and section B's gm4 is gm_wide, whose ratio to the unit moves by 8% over the crossings. A search that keeps a bit when the result is high truncates, and a quarter of parts would reach code 0 or 31 at the outer crossings.
      - f0 budget of 190 to 210 kHz and the code range fail
      - Each section calibrates itself on its own gm4 and CL node with its own comparator and code. The reference sits half a step low so the search rounds, and the banks keep a step to spare beyond the crossings.
-     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner, rows f0_a, f0_b and the code rows); offset bench with each sample's own search over the 30 samples (make offsetsearch, outside CI); make crossings
+     - ac bench (f0_a_khz, f0_b_khz and both codes at every corner, rows f0_a, f0_b and the code rows); offset bench with each sample's own search over the 30 samples (rows f0_samples, f0_a_samples, f0_b_samples, code_a_offset and code_b_offset); make crossings
    * - R15
      - The replica held at vcm during reset. vcm has a source of about 114 kOhm and already carries the low-pass reset, so it settles in 9 to 12 us, and each bank switched kicks it by up to 0.14 V.
      - wrong codes and the channel disturbed during the search
