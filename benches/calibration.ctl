@@ -20,8 +20,7 @@ let high = @vtrim_a4[dc]
 option klu
 
 * DECISION TIMES
-let read_first = 27.4u
-let bit_time = 20u
+* read_first and bit_time come from the stimuli's parameters.
 let read_time = read_first
 let bit = 0
 while bit < 4

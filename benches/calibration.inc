@@ -11,6 +11,11 @@
 .param e1={period} f1={e1 + high_time} e2={e1 + period} e3={e1 + 2 * period} f3={e3 + high_time}
 .param e4={e1 + 3 * period} e5={e1 + 4 * period} bit_time={4 * period}
 
+* The search reads each decision a tenth of a microsecond before the falling
+* edge after the strobe, which moves with the clock's duty.
+.csparam read_first={e5 + high_time - 0.1u}
+.csparam bit_time={4 * period}
+
 vcal_en cal_en_src 0 pwl(0 0 1u 0 {1u + 1n} {vddd * cal})
 vpol pol_src 0 pulse(0 {vddd * cal} {f3} 1n 1n {2 * period - 1n} {bit_time})
 vclr clr_src 0 pulse(0 {vddd * cal} {f1} 1n 1n {e2 - f1 - 1n} {2 * period})

@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Offset samples at the mid code.** The offset bench ran its mismatch samples at code 16 with the tuner off, because the search would have added about 2 CPU-minutes a sample, so gain_samples did not see each section's own calibration. Two changes make the search cheaper without moving a code. The trial codes are set with alter on the code sources, so the deck is parsed once for the search and once after it (a reset takes about 0.75 s at slow_hot, one decision about 11 s). Since the static decision stage replaced the latch, the search's transients also take steps of up to 250 ns in place of 50 ns. In a scratch copy of the ac deck at tt the five transients then took 8,408 iterations against 13,603, the held differences at the comparators moved by 0.08 mV at most, and the smallest, section B's last bit, went from +83 uV to +80 uV. A 500 ns limit gave no further gain (8,936 iterations), as the truncation error then sets the step. The ac bench on cb1f6e5 found the same codes and centres at the five corners. The offset bench now runs the search in every sample, with the low-pass held during it as in the lowrange bench. Over the 30 samples at tt (cb1f6e5) the codes came to 7 to 14 and 8 to 15, the high-range gain to 37.08 to 37.80 dB against 34.61 to 37.62 dB at the mid code in the CI of 4610769, and the offset to -46.5 to 40.2 uV. In the first three samples alone the gain rose from 36.07 to 36.78 dB at the mid code to 37.44 to 37.70 dB.
 - **Search still costly in the channel benches.** In the offset deck one decision takes about 6,900 iterations. The operating point takes 2,900 of them, because dynamic gmin stepping fails there and true gmin stepping completes it, and the transient 4,000, for 855 timepoints set mostly by the chopper clock's edges. The five decisions take about 34,200 iterations against 16,100 for the rest of a sample (scratch copy of the offset deck at tt, sample 1), so a sample takes about three times as long as at the mid code. The 30 samples took 135 CPU-minutes on a shared machine (166 to 364 s each), against 54 to 83 s a sample for the first three at the mid code. The lowrange bench at tt took 272 CPU-s before these changes and 273 CPU-s after, run side by side (the same codes 11 and 13 and 18.285 dB), so in the channel benches the longer step limit gains nothing. A gmin factor of 100 let dynamic gmin stepping complete the offset deck's operating point in 1,822 iterations, and the ac deck's in 1,354 against 1,528, but it has not been run at the five corners. Spice3 gmin stepping (gminsteps=10) failed, and the source stepping after it failed in three of the five decisions of the ac deck. A search in one transient, with the decisions read and the codes moved between stop and resume as the sequencer does at its falling edges, would need one operating point instead of five and 107.5 us of transient in place of 137.5 us. Not mended. In the offset deck the chopper clock now stands still during the search, as the ac bench's phases do. Two samples at tt ran in 230 s and 260 s against 310 s and 331 s with the clock running, with the same codes, gain and offset to every printed digit (signoff sim, --samples 2, runs side by side). The offset bench also takes each sample's centres from an .ac after its search, which replaces the calsamples bench.
 - **Offset samples with their search over CI's time.** With each of the 30 offset samples running its own search (0abae19), the fresh-clone CI took 3391 s, its spec phase 2767 s, and the offset samples alone 132 minutes of wall time summed over their runs against 36 at the mid code (two crossing runs shared the cores). CI's 35 minutes do not hold that, so the bench takes a parameter search, 0 in CI, and `make offsetsearch` runs the samples with search = 1. The figures of that run are in the datasheet and in signoff/pending (offset_search, f0_samples).
-- **A new operating point for every decision.** Each of the five decisions ran its own transient from the power-down operating point, so a sample solved six operating points, and the offset samples did not fit in CI with their search. The search now runs the five decisions back to back in one transient, as the sequencer does, with a stop just before each falling edge after a strobe, where the next trial code is set with alter and the transient resumes. The control sources repeat every four periods. At tt the ac bench found the same codes (13 and 12) at 45%, 50% and 55% duty in 137 s of CPU for its three runs against 200 s, and an offset sample took about 2 CPU-minutes against 4 with the old search and 1.3 at the mid code (signoff sim with --samples 2 on 3abdfc7: codes 13/10 and 11/10, f0 199.7 and 200.8 kHz, the same figures as the old search). The offset samples now run their own search in CI, with f0, f0_a, f0_b and both codes as rows over the 30 samples.
+- **A new operating point for every decision.** Each of the five decisions ran its own transient from the power-down operating point, so a sample solved six operating points, and the offset samples did not fit in CI with their search. The search now runs the five decisions back to back in one transient, as the sequencer does, with a stop just before each falling edge after a strobe, where the next trial code is set with alter and the transient resumes. The control sources repeat every four periods. At tt the ac bench found the same codes (13 and 12) at 45%, 50% and 55% duty in 137 s of CPU for its three runs against 200 s, and an offset sample took about 2 CPU-minutes against 4 with the old search and 1.3 at the mid code (signoff sim with --samples 2 on 3abdfc7: codes 13/10 and 11/10, f0 199.7 and 200.8 kHz, gain 37.72 and 37.47 dB against 37.7 and 37.5 dB with the old search on d43a2ce). The offset samples now run their own search in CI, with f0, f0_a, f0_b and both codes as rows over the 30 samples. The first cut read every decision at 27.4 us plus whole bit times, which at 45% duty fell after the falling edge that starts the next store. The read times now come from the stimuli's parameters through .csparam, and the ac bench at tt on the fix found codes 13 and 12 at all three duties.
 - **Section bench's own search too slow, and another code.** A scratch change on 3abdfc7 (not kept) gave the section bench the search on its small-signal instance through the tuner's section B side, with the signals resting during it. At tt the search alone took 8,600 timepoints against 1,400 in the ac bench, and the bench 15 minutes of CPU on KLU and 22 minutes on the default solver, against about 6.5 at the mid code, so CI's 35 minutes do not hold it at five corners. It found code 9 where the ac bench finds 12. In the channel section B's gm1 carries section A's held difference onto section B's held node during the search (about 150 uS on 52 mV), which the buffers see as load, and section B's Cr of 62 units a side was set in the channel with that load. An isolated section B with its input on vcm therefore calibrates about three steps lower. The section and section-alone benches stay at the mid code (signoff/pending). Not mended.
 
 ## Low-pass
