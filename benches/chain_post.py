@@ -9,9 +9,14 @@ from measure import (MeasureError, code_at_end, droop, first_rise, high_windows,
 
 AVERAGE_US = 50.0      # ten chopper cycles
 POWERDOWN_US = 10.0    # window that ends 1 us before enable
+COLUMNS = ["time", "vout", "vin", "isupply", "enable", "ready", "en_out", "cal", "clear", "common", "held_a",
+           "held_b"] + [f"a{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)]
 
 
 def chain_figures(table):
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
     time = table["time"]
     vout = table["vout"]
     supply = table["isupply"]
@@ -48,6 +53,15 @@ def chain_figures(table):
     code_b = code_at_end([table[f"b{bit}"] for bit in range(5)], logic_high)
     held = [droop(time, table[name], integrations) for name in ("held_a", "held_b")]
 
+    # CURRENT OVER THE SEARCH
+    # Whole clock periods from en's rise to cal_en's fall, so that each
+    # period's switching counts once and the part period at the end drops out.
+    en_at = first_rise(time, table["en_out"], logic_high, enable_at)
+    periods = math.floor((stop - en_at) / period + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"no whole clock period between en at {en_at} and the end of the search at {stop}")
+    searching = window_mean(time, supply, en_at, en_at + periods * period)
+
     return {
         "code_a": code_a,
         "code_b": code_b,
@@ -60,6 +74,7 @@ def chain_figures(table):
         "ready_us": ready * 1e6,
         "ready_margin_us": (ready - settle) * 1e6,
         "active_ua": active * 1e6,
+        "search_ua": searching * 1e6,
         "pd_ua": powerdown * 1e6,
         "final_mv": final * 1e3,
     }

@@ -108,7 +108,8 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
 
 # CHAIN FIGURES
 
-def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code_b=18, integrations=10):
+def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code_b=18, integrations=10,
+                en_at=25e-6, columns=None):
     time = np.linspace(0, 700e-6, 70001)
     enable_at = 20e-6
     vin = np.full_like(time, 1e-3)
@@ -117,6 +118,14 @@ def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code
     enable = np.where(time < enable_at, 0.0, 1.8)
     ready = np.where(time < enable_at + ready_at, 0.0, 1.8)
     supply = np.where(time < enable_at, 0.3e-6, 310e-6)
+    en = np.where(time < en_at, 0.0, 1.8)
+
+    # Over the search 430 uA while the bias starts, 330 uA from 30 us and
+    # 630 uA in the half period from 130 us to cal_en's fall, which is not a
+    # whole period and stays out of the mean.
+    supply[(time >= en_at) & (time < 30e-6)] = 430e-6
+    supply[(time >= 30e-6) & (time < 130e-6)] = 330e-6
+    supply[(time >= 130e-6) & (time < 132.5e-6)] = 630e-6
 
     # Search from 30 us to 132.5 us, integrations of 5 us at 37.5 us and every
     # 10 us after, each with the reset open for 7.5 us and the last left open.
@@ -134,10 +143,14 @@ def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code
     common = np.where(time < 60e-6, 0.468, 0.471)
     bits_a = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_a >> bit) & 1)) for bit in range(5)]
     bits_b = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_b >> bit) & 1)) for bit in range(5)]
+    header = (["time", "vout", "vin", "isupply", "enable", "ready", "en_out", "cal", "clear", "common", "held_a",
+               "held_b"] + [f"a{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)])
+    data = [time, vout, vin, supply, enable, ready, en, cal, clear, common, held, -held, *bits_a, *bits_b]
+    if columns is not None:
+        data = [column for name, column in zip(header, data) if name in columns]
+        header = [name for name in header if name in columns]
     path = tmp_path / "chain.dat"
-    write(path, ["time", "vout", "vin", "isupply", "enable", "ready", "cal", "clear", "common", "held_a", "held_b"]
-          + [f"a{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)],
-          zip(time, vout, vin, supply, enable, ready, cal, clear, common, held, -held, *bits_a, *bits_b))
+    write(path, header, zip(*data))
     return read_table(path)
 
 
@@ -154,6 +167,24 @@ def test_chain_figures_known_answer(tmp_path):
     assert figures["cal_end_us"] == pytest.approx(112.5, abs=0.05)
     assert figures["vcm_excursion_mv"] == pytest.approx(3.0, rel=1e-6)
     assert figures["held_error_pct"] == pytest.approx(-2.0, rel=0.01)
+
+
+def test_chain_search_current_over_whole_periods_from_en(tmp_path):
+    figures = chain_figures(chain_table(tmp_path))
+    assert figures["search_ua"] == pytest.approx((430 * 5 + 330 * 100) / 105, rel=1e-4)
+
+
+def test_chain_search_current_follows_en(tmp_path):
+    figures = chain_figures(chain_table(tmp_path, en_at=26e-6))
+    assert figures["search_ua"] == pytest.approx((430 * 4 + 330 * 100 + 630 * 1) / 105, rel=1e-4)
+
+
+def test_chain_search_current_without_en_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        chain_figures(chain_table(tmp_path, en_at=1.0))
+    header = ["time", "vout", "vin", "isupply", "enable", "ready", "cal", "clear", "common", "held_a", "held_b"]
+    with pytest.raises(MeasureError):
+        chain_figures(chain_table(tmp_path, columns=header + [f"{side}{bit}" for side in "ab" for bit in range(5)]))
 
 
 def test_chain_codes_swapped_read_back_swapped(tmp_path):
