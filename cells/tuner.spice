@@ -95,6 +95,10 @@ xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * fast. The later stages' ties take only their coupling capacitors' charge
 * and sit on vl directly. The string is res_high_po, because the kit's
 * res_xhigh_po model overflows in ngspice at slow_hot at this length.
+* Np and Nn leave vb in opposite directions over a decision and share their
+* charge through the ties at the next store, so the follower's sink can be
+* small. A lower sink raises vb by one weak-inversion step, which also gives
+* the first stage's tail more room at slow_cold.
 xlvlsw l10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrlvl10 l10 l9 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 MOhm, 0.6 uA for the string at tt
 xrlvl9 l9 l8 vss sky130_fd_pr__res_high_po_0p35 l=300
@@ -108,8 +112,8 @@ xrlvl2 l2 l1 vss sky130_fd_pr__res_high_po_0p35 l=300
 xrlvl1 l1 vss vss sky130_fd_pr__res_high_po_0p35 l=300
 xcvl l5 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds vl = vdda / 2 against the ties
 xcvg l7 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds the follower's gate
-xvbfol vdda l7 vb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vb = 0.7 vdda less one low-Vt drop, 0.7 V to 1.05 V over the corners
-xvbsnk vb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xvbfol vdda l7 vb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vb = 0.7 vdda less one low-Vt drop, 0.59 V to 0.93 V over the corners
+xvbsnk vb nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.12 uA, a quarter of the bias diode
 
 * HELD-LEVEL DIVIDER
 * 69 equal units, the bias cell's 6 of 23 taken three times, so that vc is
@@ -609,12 +613,18 @@ xchn4 nni vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * PREAMPLIFIER STAGE 1
 * Gain of about 8 into poly loads, so that the output level needs no
-* common-mode loop.
-xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+* common-mode loop. The tail runs at 0.2 uA, so each load is 3.4 MOhm to
+* keep that gain. The added part is res_high_po rather than a longer
+* res_xhigh_po, whose model overflowed in ngspice at slow_hot in the
+* input-level string. It sits on the supply side, where its own capacitance
+* slows the stage least.
+xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA, half the diode's width
 xinp1 o1n npi t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
 xinn1 o1p nni t1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
-xrlp1 vdda o1p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.37 V at 0.25 uA
-xrln1 vdda o1n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
+xrlp1top vdda mid1p vss sky130_fd_pr__res_high_po_0p35 l=1900 $ 1.9 MOhm
+xrlp1 mid1p o1p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.34 V across both at 0.1 uA
+xrln1top vdda mid1n vss sky130_fd_pr__res_high_po_0p35 l=1900 $ matches
+xrln1 mid1n o1n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
 
 * COUPLING TO STAGE 2
 * The output offset of stage 1 is stored here while s2 is high.
@@ -627,12 +637,14 @@ xtie2n i2n s2 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * PREAMPLIFIER STAGE 2
 * Gain of about 8 into poly loads, so that the output level needs no
-* common-mode loop.
-xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+* common-mode loop. Sized as stage 1.
+xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA, half the diode's width
 xinp2 o2n i2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near weak inversion
 xinn2 o2p i2n t2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
-xrlp2 vdda o2p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.37 V at 0.25 uA
-xrln2 vdda o2n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
+xrlp2top vdda mid2p vss sky130_fd_pr__res_high_po_0p35 l=1900 $ 1.9 MOhm
+xrlp2 mid2p o2p vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ 1.5 MOhm, 0.34 V across both at 0.1 uA
+xrln2top vdda mid2n vss sky130_fd_pr__res_high_po_0p35 l=1900 $ matches
+xrln2 mid2n o2n vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ matches
 
 * COUPLING TO THE LATCH
 xcc2p1 lp o2p sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ two units
@@ -647,13 +659,13 @@ xtie3n ln s3 vl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 * clocked latch, so that the decision is the one DC solution of its input.
 * A StrongARM here was resolved either way by the channel benches' 50 ns
 * steps, whatever its input. o4 is low when lp is above ln, which is dout = 1.
-xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
+xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 uA, half the diode's width
 xin3p d3 lp t3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as stages 1 and 2
 xin3n o3 ln t3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches
-xmir3d d3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, 0.25 uA
+xmir3d d3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, 0.1 uA
 xmir3o o3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmir3d
-xcs4 o4 o3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the mirror, 0.25 uA at balance
-xsink4 o4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, half the bias diode
+xcs4 o4 o3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the mirror's W/L on a quarter of its gate, which is most of o3's load, so o3 slews fast enough at 0.1 uA
+xsink4 o4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.12 uA, a quarter of the bias diode
 xpdo3 o3 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xcs4 off in power-down
 
 * OUTPUT
