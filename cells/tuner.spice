@@ -97,8 +97,8 @@ xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * res_xhigh_po model overflows in ngspice at slow_hot at this length.
 * Np and Nn leave vb in opposite directions over a decision and share their
 * charge through the ties at the next store, so the follower's sink can be
-* small. A lower sink raises vb by one weak-inversion step, which also gives
-* the first stage's tail more room at slow_cold.
+* small. The smaller sink raises vb by about 50 mV, which also gives the
+* first stage's tail more room at slow_cold.
 xlvlsw l10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xrlvl10 l10 l9 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 MOhm, 0.6 uA for the string at tt
 xrlvl9 l9 l8 vss sky130_fd_pr__res_high_po_0p35 l=300
@@ -665,7 +665,7 @@ xin3n o3 ln t3 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xmir3d d3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, 0.1 uA
 xmir3o o3 d3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmir3d
 xcs4 o4 o3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the mirror's W/L on a quarter of its gate, which is most of o3's load, so o3 slews fast enough at 0.1 uA
-xsink4 o4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.12 uA, a quarter of the bias diode
+xsink4 o4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 uA, a quarter of the bias diode
 xpdo3 o3 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds xcs4 off in power-down
 
 * OUTPUT
