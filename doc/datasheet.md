@@ -60,6 +60,8 @@ The sequencer (rtl/sequencer.sv, sky130_fd_sc_hd) drives en, lpf_rst, range, the
 | Load on each output, to vcm | 500 | | | kOhm |
 | Clock frequency | | 200 | | kHz |
 
+vddd must equal vdda. The sequencer holds lpf_rst high at the vddd level while enable is low, and the low-pass's reset inverter runs from vdda, so with vddd below vdda that inverter's pfet stays partly on and the power-down supply current exceeds the 2 uA limit.
+
 ## Electrical characteristics
 
 Typical is the figure at tt (27 C, 1.8 V), or the mean of the 30 mismatch samples. The corners are tt, slow_hot (ss, 1.62 V, 85 C), slow_cold (ss, 1.62 V, -20 C), fast_cold (ff, 1.98 V, -20 C) and fast_hot (ff, 1.98 V, 85 C), with the kit's resistors and capacitors at their high extreme at the slow corners and low at the fast ones. "B extracted" means that section B is simulated from its extracted layout and every other block from its schematic with estimated wire loads. The noise is an estimate from .noise with the switches held, because ngspice has no periodic noise analysis.
@@ -141,7 +143,7 @@ The generated calibration table above gives the codes and centres of the sign-of
 
 ## Power-down
 
-With en low the bias pulls its line to vdda, which turns every current mirror off. The vcm divider opens and the clock driver holds its phases. The supply current is then below 0.1 uA at every corner.
+With en low the bias pulls its line to vdda, which turns every current mirror off. The vcm divider opens and the clock driver holds its phases. The supply current is then at most 1.33 uA (fast_hot), and 0.012 uA at tt.
 
 ## Real-number model
 
