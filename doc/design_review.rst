@@ -122,3 +122,8 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - f0 budget
      - Each section has its own pair of low-impedance buffers, which hold its output through 61 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
      - chain bench (held_error_pct at every corner); tuner bench; ac bench (f0 at every corner). The buffers reach 969 Ohm at tt within the 30 uA of calibration current, not the 60 Ohm aimed at, and the held difference still sags by 10.0% over an integration (held_level_stiffness in signoff/pending), but the centres meet 190 to 210 kHz at the five corners
+   * - R20
+     - Tuner current on top of the settled channel during the search.
+     - active current at tt
+     - Comparator tails at 0.2 uA and the vb follower's sink at 0.12 uA.
+     - chain bench (search_ua, row search_current)

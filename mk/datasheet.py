@@ -32,6 +32,7 @@ ELECTRICAL = [
     ("gm_compression", "Gm compression of section B at 127 mV", "%", 2, "B extracted"),
     ("wake_settle", "Output within 1% after enable", "us", 1, "B extracted"),
     ("active_current", "Active supply current", "uA", 1, "B extracted"),
+    ("search_current", "Mean supply current over the search", "uA", 1, "B extracted"),
     ("powerdown_current", "Power-down supply current", "uA", 3, "B extracted"),
     ("lpf_stability", "Low-pass phase margin, loaded", "deg", 1, "schematic"),
     ("lpf_stability_unloaded", "Low-pass phase margin, no load", "deg", 1, "schematic"),
