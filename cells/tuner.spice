@@ -209,12 +209,20 @@ xbufnb bufinn hnb pbias nbias pc vbn vbp en enb vdda vss tuner_buf
 * CLASS-AB BIAS
 * One pair of chains sets the idle current of all four output stages. Their
 * gates load vbn and vbp only, as the tails already load pbias and nbias.
-xcnsrc vbn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xfn, long like it
-xcn1 cn cn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ replica of xoutn at 9:40, 2.4 uA idle at tt
-xcpsnk vbp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA
-xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of xfp
-xcp1 cp cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ replica of xoutp at 9:40
+* Each source is two 2/4 copies of its bias diode in series, because a
+* single 1/4 device copied 0.35 uA from pbias and 0.21 uA from nbias. The
+* output replicas are series pairs as well, since single narrow replicas
+* moved the idle current by up to 17% at the slow and fast corners.
+xcnsrc1 vbn pbias cnsrc vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.23 uA with xcnsrc2
+xcnsrc2 cnsrc pbias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn2 vbn vbn cn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xfn, same size and current
+xcn1a cn cn cnb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of xoutn at 1:8 with xcn1b, 2.4 uA idle at tt
+xcn1b cnb cn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpsnk1 vbp nbias cpsnk vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.23 uA with xcpsnk2
+xcpsnk2 cpsnk nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp2 vbp vbp cp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of xfp, same size and current
+xcp1a cp cp cpb vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of xoutp at 1:8 with xcp1b
+xcp1b cpb cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 xpdvbp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ chain off
 
