@@ -100,16 +100,16 @@ xpdpb pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * small. The smaller sink raises vb by about 50 mV, which also gives the
 * first stage's tail more room at slow_cold.
 xlvlsw l10 enb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xrlvl10 l10 l9 vss sky130_fd_pr__res_high_po_0p35 l=300 $ 0.3 MOhm, 0.6 uA for the string at tt
-xrlvl9 l9 l8 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl8 l8 l7 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl7 l7 l6 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl6 l6 l5 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl5 l5 l4 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl4 l4 l3 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl3 l3 l2 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl2 l2 l1 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrlvl1 l1 vss vss sky130_fd_pr__res_high_po_0p35 l=300
+xrlvl10 l10 l9 vss sky130_fd_pr__res_high_po_0p35 l=600 $ 0.6 MOhm, 0.3 uA for the string at tt
+xrlvl9 l9 l8 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl8 l8 l7 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl7 l7 l6 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl6 l6 l5 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl5 l5 l4 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl4 l4 l3 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl3 l3 l2 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl2 l2 l1 vss sky130_fd_pr__res_high_po_0p35 l=600
+xrlvl1 l1 vss vss sky130_fd_pr__res_high_po_0p35 l=600
 xcvl l5 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds vl = vdda / 2 against the ties
 xcvg l7 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=16 $ 0.5 pF, holds the follower's gate
 xvbfol vdda l7 vb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, vb = 0.7 vdda less one low-Vt drop, 0.59 V to 0.93 V over the corners
