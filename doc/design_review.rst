@@ -121,9 +121,9 @@ The plan to tune both sections to the chopping clock was reviewed the same way b
      - The output node held through a divider tap and a switch. Its own gm2, gm3 (from the rising CL node) and gm1 drive current into it, so with 1 kOhm of source the held level is off by 1.5% to 9% by the end of an integration.
      - f0 budget
      - Each section has its own pair of low-impedance buffers, which hold its output through 61 Ohm switches, and the comparator senses the held node itself through its reference capacitor, so only the node's droop during an integration is an error.
-     - chain bench (held_error_pct at every corner); tuner bench; ac bench (f0 at every corner). The buffers reach 969 Ohm at tt within the 30 uA of calibration current, not the 60 Ohm aimed at, and the held difference still sags by 10.0% over an integration (held_level_stiffness in signoff/pending), but the centres meet 190 to 210 kHz at the five corners
+     - chain bench (held_error_pct at every corner); tuner bench; ac bench (f0 at every corner). The buffers reach 983 Ohm at tt within the 30 uA of calibration current, not the 60 Ohm aimed at, and the held difference still sags by 9.9% over an integration (held_level_stiffness in signoff/pending), but the centres meet 190 to 210 kHz at the five corners
    * - R20
-     - Tuner current on top of the settled channel during the search.
+     - Tuner current added to the settled channel while it searches.
      - active current at tt
-     - Comparator tails at 0.2 uA and the vb follower's sink at 0.12 uA.
+     - Comparators at 0.2 uA, vb follower at 0.12 uA, class-AB chains and input-level string at half current.
      - chain bench (search_ua, row search_current)

@@ -48,7 +48,7 @@ The table was made by `bash .ci/run` in a fresh clone of commit 0abae19 with an 
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
 | Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.30, 0.120; 0 | | slow, fast | routed | met |
 
-The five planted faults (the bias start-up, a section A capacitor, a wrong line in the tuner and two in the sequencer) and the layout fault were caught in the same run, which took 3391 s with the crossing runs beside it. The tuner draws 22.6 uA during calibration at tt and at most 28.6 uA (fast_hot) at the five corners (tuner bench on ec319ac, outside the sign-off run), within the 30 uA allowed, and the calibration adds 46,177 um2 of device area (`make area`). doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum and the codes and centres before and after calibration at every corner, and doc/crossings.md the benches at the six crossings of the specification's ranges.
+The five planted faults (the bias start-up, a section A capacitor, a wrong line in the tuner and two in the sequencer) and the layout fault were caught in the same run, which took 3391 s with the crossing runs beside it. The tuner draws 21.4 uA during calibration at tt and at most 25.4 uA (fast_hot) at the five corners (tuner bench on 8240190, outside the sign-off run), within the 30 uA allowed, and the calibration adds 47,220 um2 of device area (`make area`). doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum and the codes and centres before and after calibration at every corner, and doc/crossings.md the benches at the six crossings of the specification's ranges.
 
 Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays with their banks and the calibration switches (184,127 um2, about 965 um by 191 um). `make layout-plot` makes the plot below from the drawn GDS.
 

@@ -127,7 +127,7 @@ Each section's capacitors are a fixed MOS capacitor and five binary banks of the
 
 At every wake-up each section measures its own gm4 against its own CL node. Its output node is held at the tuner's levels, its CL node is reset and then integrates for exactly one clock period, once with the held difference at -dV and once at +dV. The tuner's comparator stores the first result and compares the second against it through a capacitor ratio, so the offsets of gm4, the buffers and the comparator and the clock's duty cycle drop out. The bit is kept while the section's f0 is above the target, which sits half a step below 200 kHz so that the search rounds. The search sees only gm4 against CL, so each section's ratio also takes the part of its f0 that it cannot see: Cr:Cs is 55:9 in section A and 62:18 in section B.
 
-Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner's reference holds the gate-source voltage of a long nfet across a resistor, so its current does not follow the supply. The tuner draws 22.6 uA while cal_en is high at tt, 19.7 uA at slow_hot, 19.4 uA at slow_cold, 26.3 uA at fast_cold and 28.6 uA at fast_hot (tuner bench on ec319ac, schematic), within the 30 uA that the calibration may take, and 0.24 nA at tt and 11 nA at fast_hot once cal_en has fallen. The calibration adds 46,177 um2 of device area (`make area`, the sum of the devices' own areas with no spacing or wiring): the tuner 21,110 um2, section A's banks and switches 9,926 um2, section B's 15,134 um2 and the two code drivers 6 um2. Section B's devices take 39,326 um2 and its drawn layout 193,878 um2.
+Each section has its own pair of held-level buffers, so that neither section's currents move the other's held levels. The tuner's reference holds the gate-source voltage of a long nfet across a resistor, so its current does not follow the supply. The tuner draws 21.4 uA while cal_en is high at tt, 18.5 uA at slow_hot, 18.6 uA at slow_cold, 25.2 uA at fast_cold and 25.4 uA at fast_hot (tuner bench on 8240190, schematic), within the 30 uA that the calibration may take, and 0.24 nA at tt and 11 nA at fast_hot once cal_en has fallen. The calibration adds 47,220 um2 of device area (`make area`, the sum of the devices' own areas with no spacing or wiring): the tuner 22,153 um2, section A's banks and switches 9,926 um2, section B's 15,134 um2 and the two code drivers 6 um2. Section B's devices take 39,326 um2 and its drawn layout 193,878 um2.
 
 The generated calibration table above gives the codes and centres of the sign-off run at each corner, before the search (code 16) and after it. The ac bench's figures come from an .ac run after its own search, and the chain bench's codes from the sequencer acting through d_cosim. Over the 30 fixed-seed mismatch samples at tt, each with its own search (offset bench of the same run), the codes ran from 10 to 16 and 8 to 14, f0 from 198.4 to 202.6 kHz, f0_a from 197.9 to 203.6 kHz and f0_b from 197.6 to 204.7 kHz. The search at tt gave the same codes and 199.4 kHz with a 45% and a 55% clock (row f0_duty). At the six crossings of doc/crossings.md (ac and offset benches on 5e90d81, with section B's widened banks) the centres before the search spread from 151.5 kHz to 236.0 kHz. After it the ac bench gave f0 from 194.7 to 203.6 kHz, f0_a from 193.0 to 202.9 kHz and f0_b from 195.6 to 206.1 kHz over the three clock duties (the 45% runs read their decisions at a fixed time, since corrected), with codes 3 to 27 in section A and 4 to 24 in section B. In the two offset samples there section A's code reached 2 and section B's 3 at fast_hot_rc_high, and f0_a fell to 191.2 kHz at fast_hot_low_vdd.
 

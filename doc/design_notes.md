@@ -166,7 +166,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
   On the tuner bench at tt the threshold error with gm3's load is -0.40% in section A and -0.26% in section B (within 0.01% for +-20 mV of offset), and without the load -0.06% and +0.07%. The held difference now sags by 4.9% over an integration, the buffer's output impedance is 413 Ohm, and the pol flip settles in 1.63 us.
 - **Calibration current more than doubled.** The four buffers raise the tuner's current during cal_en from 24.9 uA to 58.6 uA at tt (tuner bench), against 25 uA. Each buffer draws about 12.9 uA at tt, of which 6.6 uA is the output's idle current and 4 uA the tail. Not mended.
-- **Input-level string overflowed at slow_hot.** The kit's res_xhigh_po model stopped ngspice at slow_hot in this string (Error: 3.5e173 out of range for ^ in xtune.xrlvl4, in the ac, noise and model decks), and the error voids the run. The string is now ten res_high_po_0p35 units of l=300 on the same taps, about 3 MOhm and 0.6 uA at tt in place of 0.24 uA. vb and vl move by under 3 mV (0.706 V and 0.897 V at tt). The ac and stability runs at slow_hot hold no Error line, so the tuner's other res_xhigh_po devices (the reference resistor and the preamplifier loads) do not overflow there.
+- **Input-level string overflowed at slow_hot.** The kit's res_xhigh_po model stopped ngspice at slow_hot in this string (Error: 3.5e173 out of range for ^ in xtune.xrlvl4, in the ac, noise and model decks), and the error voids the run. The string is now ten res_high_po_0p35 units on the same taps, which moved vb and vl by under 3 mV (0.706 V and 0.897 V at tt). They are l=600, about 6 MOhm and 0.3 uA at tt. The ac and stability runs at slow_hot hold no Error line, so the tuner's other res_xhigh_po devices (the reference resistor and the preamplifier loads) do not overflow there.
 - **Tuner bench read dout after the ties closed.** Since the static decision stage replaced the latch, dout follows the comparator for as long as lclk is high. Store rises again at 27.5 us and ties Np and Nn to vb, and the bench read dout at 29.9 us, so every decision gave the comparator's offset and both thresholds ran to the top of the search (+8%). dout is now read at 27.4 us.
 - **Buffers cut to about 5 uA each.** The tuner drew 58.6 uA during calibration at tt (tuner bench) against 30 uA, because each of the four buffers idled its output at 6.6 uA and ran a 4 uA tail. The tail is now two copies of the bias device (1 uA), the outputs idle at 3.3 uA from replicas at 3:8, and one pair of class-AB chains sets all four buffers. The lower idle current pulls the output pole down, so the Miller capacitor is 2 pF with 70 kOhm in series. In a scratch deck of one buffer with the loop broken at the feedback gate, the margin is at least 50 degrees into 20 pF and 50 pF at all five corners with 0, +-6 uA and +-9.4 uA of load, and into 35 pF at tt, slow_hot and fast_cold. The old buffer had 44 degrees into 50 pF at fast_cold. The tuner bench at tt now gives 28.2 uA, an output impedance of 793 Ohm against 413 Ohm, a sag of 9.1% over an integration and a pol flip settled in 1.65 us. Its threshold error is -0.27% in section A and +0.29% in section B at worst over the five cases. In a DC scratch deck of the tuner alone with cal_en high, the current is 19.3 uA at slow_hot, 16.6 uA at slow_cold, 38.5 uA at fast_cold and 43.0 uA at fast_hot, so the fast corners remain over 30 uA. The ac bench gives the figures below, with the same codes at 45%, 50% and 55% duty except at slow_cold, where section B takes code 8 at 55% (f0 201.5 kHz). Section A's code at slow_cold fell from 8 to 7, which leaves f0_a 1 kHz inside the limit. A 1.5 pF capacitor with 90 kOhm, which lowers the output impedance by a fifth, gave the same codes at slow_cold and fast_hot and was not kept.
 
@@ -205,4 +205,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | fast_cold | 18 | 22 | 197.9 | 202.2 | 194.0 | 1.001 | 0.965 |
   | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
 - **Hold switch taken as 20 Ohm.** The sections' hold switches (nfet 20/0.15, gate at vddd) were sized as about 20 Ohm, for a droop under 0.5% of dV. An operating point of the device alone at tt with 9.4 uA through it and its source at 0.5 V gave 61 Ohm, so the node droops by about 1% of dV (0.57 mV against 52 mV) at the end of gm3's ramp. The split Cr takes this drop at its mean, as it does the bench's own switch. The comments now give the measured figure.
-- **Supply current over the search above 400 uA at tt.** The chain bench gave a mean of 400.99 uA over the whole clock periods from en's rise to cal_en's fall, against 373.7 uA settled. The tuner drew 24.7 uA on its own bench, and each trial bit charges its bank terminals from vdda, which is the banks' own C V. The comparators' three tails and the vb follower's sink ran at 0.5 uA each. The preamplifier tails and the decision stage now run at 0.2 uA, each preamplifier load carries 1.9 MOhm more of res_high_po so that the stage gain stays near 8, and the follower sinks 0.12 uA. The chain bench at tt then gives 398.97 uA with the same codes, gain and settling, and the tuner bench 22.6 uA. The added resistors take the tuner's device area from 15,818 um2 to 21,110 um2 (`make area`).
+- **Supply current over the search above 400 uA at tt.** The chain bench gave a mean of 400.99 uA over the whole clock periods from en's rise to cal_en's fall, against 373.7 uA settled. The tuner drew 24.7 uA on its own bench, and each trial bit charges its bank terminals from vdda, which is the banks' own C V. The comparators' three tails and the vb follower's sink ran at 0.5 uA each, the class-AB chains at 0.48 uA and the input-level string at 0.6 uA. The preamplifier tails and the decision stage now run at 0.2 uA, each preamplifier load carries 1.9 MOhm more of res_high_po so that the stage gain stays near 8, and the follower sinks 0.12 uA. The chains (0.23 uA, with the buffers' idle kept) and the string (0.3 uA) run at half current. The chain bench at tt then gives 397.58 uA with the same codes, gain and settling, and the tuner bench 21.4 uA. The added resistors take the tuner's device area from 15,818 um2 to 22,153 um2 (`make area`).
