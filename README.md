@@ -18,39 +18,40 @@ Each section is a gyrator band-pass with a peak gain of gm1/gm2 = 10 and a Q nea
 
 ## Results
 
-The table was made by `bash .ci/run` in a fresh clone of commit 0abae19 with an empty HOME on 2026-12-24, on 8 cores while two crossing runs shared them. Its `signoff run` covers the five corners, each bench with the codes of its own search, and 30 fixed-seed mismatch samples for the offset rows, each with its own search in that commit. Since d43a2ce CI runs those samples at the mid code and `make offsetsearch` runs them with their search, for CI's time. The same command on the later commit 436d3bb took 1869 s with nothing else running, passed with SIGNOFF OPEN and gave the same figures, except the offset rows at the mid code: -43.0 to 53.5 uV of offset and 34.78 to 37.67 dB of gain over the 30 samples. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
+The table was made by `bash .ci/run` in a fresh clone of commit e01a82f with an empty HOME on 2026-12-25, on 8 cores with nothing else running, in 2187 s. Its `signoff run` covers the five corners, each bench with the codes of its own search, and 30 fixed-seed mismatch samples for the offset rows, each with its own search. In every bench that holds section B, the section is its extracted layout (Magic, capacitance only, with its fingers merged and its dummies dropped by layout/merge.py) and every other block is its schematic with estimated wire loads; signoff's own table calls these rows "met on the schematic" because the other blocks are. Benches without section B run on schematics alone.
 
 | Figure | Limit | Least | Greatest | Worst corner | View | Status |
 |---|---|---|---|---|---|---|
-| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.91 | slow_cold | B extracted | missed, listed |
-| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 37.07 | 38.21 | fast_cold | B extracted | met |
-| High-range DC gain at typical (dB) | 30 to 40 | 37.65 | 37.65 | tt | B extracted | met |
+| Gm compression of section B's wide cells at 127 mV (%) | at most 1 (own) | 0.11 | 1.89 | slow_cold | B extracted | missed, listed |
+| High-range DC gain, whole channel with the sequencer (dB) | 30 to 40 | 37.08 | 38.21 | fast_cold | B extracted | met |
+| High-range DC gain at typical (dB) | 30 to 40 | 37.67 | 37.67 | tt | B extracted | met |
 | Low-range DC gain at 5 mV (dB) | 15 to 21 (own) | 17.28 | 19.14 | fast_hot | B extracted | met |
-| Calibrated centre of the AC amplifier (kHz) | 190 to 210 (own) | 199.2 | 202.7 | slow_cold | B extracted | met |
-| Calibrated centres of section A, section B (kHz) | 190 to 210 (own) | 197.9, 198.8 | 202.8, 205.7 | slow_hot, slow_cold | B extracted | met |
-| Calibrated centre with a 45% and a 55% clock (kHz) | 190 to 210 at tt (own) | 199.4 | 199.4 | tt | B extracted | met |
-| Calibrated centres over 30 samples, f0, f0_a, f0_b (kHz) | 190 to 210 | 198.4, 197.9, 197.6 | 202.6, 203.6, 204.7 | tt sample 27 | B extracted | met in 0abae19, outside CI since |
-| Codes of sections A and B, every bench that searches | 1 to 30 (own) | 8, 4 | 19, 20 | slow_hot, fast_cold | B extracted | met |
-| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 39.26 | 39.71 | fast_hot | B extracted | met |
-| Q of section A, section B | at least 0.9 (own) | 0.990, 0.951 | 1.003, 1.017 | slow_cold, fast_hot | B extracted | met |
+| Calibrated centre of the AC amplifier (kHz) | 190 to 210 (own) | 199.2 | 202.4 | slow_cold | B extracted | met |
+| Calibrated centres of section A, section B (kHz) | 190 to 210 (own) | 197.9, 199.1 | 202.8, 205.1 | slow_hot, slow_cold | B extracted | met |
+| Calibrated centre with a 45% and a 55% clock (kHz) | 190 to 210 at tt (own) | 200.6 | 200.6 | tt | B extracted | met |
+| Calibrated centres over 30 samples, f0, f0_a, f0_b (kHz) | 190 to 210 | 197.8, 195.9, 198.8 | 203.3, 203.5, 205.4 | tt sample 5 | B extracted | met |
+| Codes of sections A and B, every bench that searches | 1 to 30 (own) | 8, 6 | 19, 19 | slow_hot | B extracted | met |
+| 200 kHz over 2 MHz response of the AC amplifier (dB) | at least 32 | 39.14 | 39.64 | fast_hot | B extracted | met |
+| Q of section A, section B | at least 0.9 (own) | 0.990, 0.951 | 1.003, 1.007 | slow_cold, fast_hot | B extracted | met |
 | Input noise at 200 kHz, estimate from .noise (nV/rtHz) | at most 40 (stretch 25) | 26.6 | 32.8 | slow_hot | B extracted | met, stretch missed |
-| Input offset over 30 samples, own codes (uV) | within 250 | -37.8 | 47.4 | tt sample 3 | B extracted | met |
-| High-range gain over 30 samples, own codes (dB) | 30 to 40 (own) | 37.05 | 37.82 | tt sample 9 | B extracted | met |
-| Settling to 1% after enable (us) | at most 400 (stretch 200) | 268.9 | 361.4 | slow_cold | B extracted | met, stretch missed |
+| Input offset over 30 samples, own codes (uV) | within 250 | -56.0 | 63.6 | tt sample 6 | B extracted | met |
+| High-range gain over 30 samples, own codes (dB) | 30 to 40 (own) | 37.19 | 37.96 | tt sample 21 | B extracted | met |
+| Settling to 1% after enable (us) | at most 400 (stretch 200) | 268.8 | 358.9 | slow_cold | B extracted | met, stretch missed |
 | Active supply current (uA) | at most 400 at tt | 373.7 | 373.7 | tt | B extracted | met |
-| Power-down supply current (uA) | at most 2 | 0.0057 | 1.33 | fast_hot | B extracted | met |
+| Mean supply current over the search (uA) | at most 400 at tt (own) | 397.6 | 397.6 | tt | B extracted | met |
+| Power-down supply current (uA) | at most 2 | 0.0082 | 1.33 | fast_hot | B extracted | met |
 | Low-pass phase margin, loaded and unloaded (deg) | at least 45 | 70.4 | 92.1 | fast_cold | schematic | met |
-| Common-mode loop phase margin, worst node (deg) | at least 45 | 67.0 | 86.5 | slow_cold | schematic | met |
+| Common-mode loop phase margin, worst node (deg) | at least 45 | 67.4 | 86.8 | slow_cold | schematic | met |
 | Bias start-up (us) | at most 20 | 0.20 | 0.87 | slow_cold | schematic | met |
-| Section B alone at the mid code, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 178.2, 0.935 | 211.7, 0.985 | slow_cold, fast_hot | extracted | met |
-| Section B's layout | zero DRC errors, LVS match | 184,127 um2 | | | drawn | DRC, LVS and fault passed |
-| Model gain minus transistors' gain (dB) | within 0.5 | -0.23 | -0.10 | slow_cold | model, B extracted | met |
+| Section B alone at the mid code, f0 (kHz) and Q | 165 to 233, at least 0.9 (own) | 177.1, 0.934 | 210.9, 0.984 | slow_cold, fast_hot | extracted | met |
+| Section B's layout | zero DRC errors, LVS match | 193,878 um2 | | | drawn | DRC, LVS and fault passed |
+| Model gain minus transistors' gain (dB) | within 0.5 | -0.22 | -0.10 | slow_cold | model, B extracted | met |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | RTL | met |
 | Sequencer flow: setup slack, hold slack (ns), route violations | at least 0, 0; 0 | 3.30, 0.120; 0 | | slow, fast | routed | met |
 
-The five planted faults (the bias start-up, a section A capacitor, a wrong line in the tuner and two in the sequencer) and the layout fault were caught in the same run, which took 3391 s with the crossing runs beside it. The tuner draws 21.4 uA during calibration at tt and at most 25.4 uA (fast_hot) at the five corners (tuner bench on 8240190, outside the sign-off run), within the 30 uA allowed, and the calibration adds 47,220 um2 of device area (`make area`). doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum and the codes and centres before and after calibration at every corner, and doc/crossings.md the benches at the six crossings of the specification's ranges.
+The five planted faults (the bias start-up, a section A capacitor, a wrong line in the tuner and two in the sequencer) and the layout fault were caught in the same run. The tuner draws 21.4 uA during calibration at tt and at most 25.4 uA (fast_hot) at the five corners (tuner bench on 8240190, outside the sign-off run), within the 30 uA allowed, and the calibration adds 47,220 um2 of device area (`make area`). doc/datasheet.md gives the electrical characteristics with their minimum, typical and maximum and the codes and centres before and after calibration at every corner, and doc/crossings.md the benches at the six crossings of the specification's ranges.
 
-Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays with their banks and the calibration switches (184,127 um2, about 965 um by 191 um). `make layout-plot` makes the plot below from the drawn GDS.
+Section B is drawn by layout/biquad.py: two rows of eight transconductors each, in common centroid with dummies, beside the four capacitor arrays with their banks and the calibration switches (193,878 um2, about 1046 um by 185 um). `make layout-plot` makes the plot below from the drawn GDS.
 
 ![Section B's layout](doc/biquad_layout.png)
 
