@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
-from chain_post import chain_figures  # noqa: E402
+from chain_post import COLUMNS, chain_figures  # noqa: E402
 from measure import (MeasureError, code_at_end, droop, first_rise, high_windows, read_table, settle_time,  # noqa: E402
                      span, window_mean)
 
@@ -143,8 +143,7 @@ def chain_table(tmp_path, gain=81.0, tau=40e-6, ready_at=330e-6, code_a=13, code
     common = np.where(time < 60e-6, 0.468, 0.471)
     bits_a = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_a >> bit) & 1)) for bit in range(5)]
     bits_b = [np.where(time < 132.5e-6, 0.0, 1.8 * ((code_b >> bit) & 1)) for bit in range(5)]
-    header = (["time", "vout", "vin", "isupply", "enable", "ready", "en_out", "cal", "clear", "common", "held_a",
-               "held_b"] + [f"a{bit}" for bit in range(5)] + [f"b{bit}" for bit in range(5)])
+    header = list(COLUMNS)
     data = [time, vout, vin, supply, enable, ready, en, cal, clear, common, held, -held, *bits_a, *bits_b]
     if columns is not None:
         data = [column for name, column in zip(header, data) if name in columns]
@@ -182,9 +181,8 @@ def test_chain_search_current_follows_en(tmp_path):
 def test_chain_search_current_without_en_fails(tmp_path):
     with pytest.raises(MeasureError):
         chain_figures(chain_table(tmp_path, en_at=1.0))
-    header = ["time", "vout", "vin", "isupply", "enable", "ready", "cal", "clear", "common", "held_a", "held_b"]
     with pytest.raises(MeasureError):
-        chain_figures(chain_table(tmp_path, columns=header + [f"{side}{bit}" for side in "ab" for bit in range(5)]))
+        chain_figures(chain_table(tmp_path, columns=[name for name in COLUMNS if name != "en_out"]))
 
 
 def test_chain_codes_swapped_read_back_swapped(tmp_path):

@@ -205,4 +205,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   | fast_cold | 18 | 22 | 197.9 | 202.2 | 194.0 | 1.001 | 0.965 |
   | fast_hot | 16 | 19 | 197.7 | 199.5 | 196.6 | 0.997 | 0.949 |
 - **Hold switch taken as 20 Ohm.** The sections' hold switches (nfet 20/0.15, gate at vddd) were sized as about 20 Ohm, for a droop under 0.5% of dV. An operating point of the device alone at tt with 9.4 uA through it and its source at 0.5 V gave 61 Ohm, so the node droops by about 1% of dV (0.57 mV against 52 mV) at the end of gm3's ramp. The split Cr takes this drop at its mean, as it does the bench's own switch. The comments now give the measured figure.
-- **Supply current over the search above 400 uA at tt.** The chain bench gave a mean of 400.99 uA over the whole clock periods from en's rise to cal_en's fall, against 373.7 uA settled. The tuner drew 24.7 uA on its own bench, and each trial bit charges its bank terminals from vdda, which is the banks' own C V. The comparators' three tails and the vb follower's sink ran at 0.5 uA each, the class-AB chains at 0.48 uA and the input-level string at 0.6 uA. The preamplifier tails and the decision stage now run at 0.2 uA, each preamplifier load carries 1.9 MOhm more of res_high_po so that the stage gain stays near 8, and the follower sinks 0.12 uA. The chains (0.23 uA, with the buffers' idle kept) and the string (0.3 uA) run at half current. The chain bench at tt then gives 397.58 uA with the same codes, gain and settling, and the tuner bench 21.4 uA. The added resistors take the tuner's device area from 15,818 um2 to 22,153 um2 (`make area`).
+- **Supply current over the search above 400 uA at tt.** The chain bench gave a mean of 400.99 uA over the whole clock periods from en's rise to cal_en's fall, against 373.7 uA settled. The tuner drew 24.7 uA on its own bench, and each trial bit charges its bank terminals from vdda, which is the banks' own C V. The comparators' three tails and the vb follower's sink ran at 0.5 uA each, the class-AB chains at 0.48 uA and the input-level string at 0.6 uA. The preamplifier tails and the decision stage now run at 0.2 uA, each preamplifier load carries 1.9 MOhm more of res_high_po so that the stage gain stays near 8, and the follower sinks 0.12 uA. The chains (0.23 uA, with the buffers' idle kept) and the string (0.3 uA) run at half current. The chain bench at tt then gives 397.58 uA (signoff run of e01a82f) with the same codes, gain and settling, and the tuner bench 21.4 uA. The added resistors take the tuner's device area from 15,818 um2 to 22,153 um2 (`make area`).
